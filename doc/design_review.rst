@@ -1,0 +1,167 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. Each row below is one finding: the case that failed, how bad it is, what changed, and the test or run that covers it. A part that is not built yet names the step of the plan's order of work that brings it, and has a row in ``signoff/pending``.
+
+Findings of the review of the plan
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A stock OpenROAD-flow-scripts run removes bank cells: Yosys drops the diode stand-ins, ``remove_buffers`` drops every X = A cell and ``buffer_ports`` adds buffers, so the routed check fails.
+     - critical
+     - The bank's netlist goes in through SYNTH_NETLIST_FILES, with GPL_TIMING_DRIVEN = 0, DONT_BUFFER_PORTS = 1 and ``set_dont_touch`` on every instance. ``make block`` compares the instances of the final database with the netlist.
+     - Not built yet (step 5, the routed bank): the instance comparison in ``make block`` and signoff's routed check.
+   * - 2
+     - foqa passes on broken input. Magic turns a missing GDS into an empty cell with no DRC error, a truncated GDS loads part of the library, and KLayout reads a LEF cut after an END without a warning.
+     - critical
+     - foqa checks its inputs before it judges (END LIBRARY, equal cell, pin and port sets across views, array counts and box, tool log sentinels, time-outs) and exits 2 on any of them.
+     - Not built yet (steps 6 to 8): one case in ``tests/cases/`` per input fault, each expecting exit 2.
+   * - 3
+     - The first bank names core cells that are drawn later, so it can't link. Without fill, gaps of 1 to 3 sites break nwell.2a. Core rows added to the locked limits later break the lock.
+     - critical
+     - The first bank uses the central cells only, with fo16_tap_1 as filler. Locked rows are added with their part, and that issue syncs the project's copy.
+     - The lock check passes on every run now. The bank comes in step 5, with signoff's routed check.
+   * - 4
+     - signoff re-simulates neither the Z capacitance, three_state_disable nor the high-impedance leakage, and a Z capacitance measured with TE_B low reads about twice the driver-off value.
+     - major
+     - Tri-state conventions: Z with TE_B high, disable timed to the driver's current falling below 10% of its on value, leakage with Z at each rail.
+     - Not built yet (step 3, fo16_ebufn_8): a second bench re-measures one point of each against the Liberty, and a TE_B-low case must fail.
+   * - 5
+     - A limits file with only the ff corner is refused, and rows limited to tt and ss never judge ff, where a trial Schmitt reached VT+ = 1.303 V.
+     - major
+     - Schmitt bounds are fractions of each corner's supply, one row per corner, and the ff configuration carries its own rows.
+     - The tt and ss rows are in the locked limits now and open until step 4 (fo16_schmitt_2). ``make corners`` comes in step 11.
+   * - 6
+     - ``foqa contacts`` would report a clean fo16, because a 0.42 to 0.58 um finger holds one licon, and spacings drawn below the relaxed value on purpose would set the exit code.
+     - major
+     - Every contacted finger holds two licons. Spacings below the relaxed value are notes. The finger needs 0.63 um, not 0.59 um (row B below).
+     - ``tests/test_layout.py`` counts the licons on every contact column of every cell, and the case ``finger_too_narrow`` (0.625 um) must stop the generator. foqa contacts comes in step 7.
+   * - 7
+     - Magic's default ``lef write`` puts the li1 rail and straps into the power pins and every li1 piece of Y into its pin, with no DIRECTION or USE, so ``foqa lefgds`` could not pass a clean cell.
+     - major
+     - ``lef write -toplayer``, with SITE, CLASS, SYMMETRY, DIRECTION and USE set in Magic before writing. li1.pin covers every li1 shape of a signal net.
+     - signoff's lef check on every run (size, pins and cover for each cell). foqa lefgds comes in step 6.
+   * - 8
+     - A landing within 30 minutes on 8 cores takes 66 to 108 minutes on 2, because characterisation, signoff and the router scale with the cores.
+     - major
+     - The budget is 50 minutes on 2 cores (``taskset -c 0,1``, ``-j 2``), and each stage has a time-out.
+     - Every ``make`` stage runs under ``timeout``. The stage times on 2 cores go in the closing note of each landing that changes the flow.
+   * - 9
+     - Edge-profile classes do not shrink the kit's hd library: one junction per class pair is still 83 to 93% of its 382,375 junctions, and one array of all of them needs 17 to 30 GB.
+     - major
+     - ``--pairs all`` runs in resumable batches of about 1,600 junctions through ``make hd-report``, outside CI. CI runs a fixed-seed sample.
+     - Not built yet (step 10): the hd report names its run and time.
+   * - 10
+     - Every fault rebuilt the whole library, about 13 minutes of 8-core work each.
+     - major
+     - Each fault's build remakes only its own view for its own cell. ``make gds``, ``cdl``, ``lef`` and ``maglef`` take ``CELL=NAME`` and then leave the library files alone.
+     - signoff's faults check, once the faults land (steps 3, 6 and 7).
+   * - 11
+     - One ngspice process per point spends the whole CI budget on model loading, and a 50 ps time step moves delays by up to 5.8 ps.
+     - major
+     - One process per table stepping with ``alter`` in a ``.control`` loop, with a 10 ps maximum step.
+     - Not built yet (step 2, the characteriser): its stage time in CI and signoff's arcs check.
+   * - 12
+     - fo16_inv_4 can't reach the hd inv_4's 6.256 um2, because the kit's widths need two gates in this row.
+     - minor
+     - The stretch row allows 7.51 um2, three sites.
+     - fo16_inv_4 is three sites, 7.5072 um2 by signoff's lvs figure. The stretch row itself measures the layout's bounding box (row H).
+   * - 13
+     - The rails bench on a tap or fill cell reads only the leakage that Magic extracts, and Magic extracts no well junction there.
+     - minor
+     - The README says what the bench can and can't see.
+     - The rails row at tt and ss in every signoff run (0 nA for fo16_tap_1).
+
+Cases from the second review of the plan
+----------------------------------------
+
+These were found by reading the plan and the specification. All three are in foqa, which is not built yet, so no simulation could show them. Their rules are in ``doc/foqa.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - lefgds_pin_shift is built with ``make lef CELL=fo16_inv_4``, which writes no Liberty. foqa exits 2 on the missing file, and the plan only refuses a failed build, so the fault counts as caught with no pin compared.
+     - critical
+     - A fault is caught only on exit 1 with its expected check, cell and finding in the JSON, and its command exits 0 on the clean copy.
+     - Pending (``plan:case:fault_needs_exit_1``) until the faults land in steps 6 and 7.
+   * - S2
+     - The plan lists a single cut only where a second fits, but the specification asks for every single-cut connection. fo16_inv_4's poly contacts on the gap track have room for one licon only, and would never be listed.
+     - major
+     - Every single cut is listed: a finding where a second fits, a note where none does.
+     - Pending (``plan:case:contacts_no_room``) until step 7, with a case of each kind.
+   * - S3
+     - The abutment arrays put a flipped row only above each row, so no two rows meet at VGND. A cell with n diffusion 0.10 um above y = 0 passes, yet fails difftap.3 against a flipped row below.
+     - major
+     - A flipped row above and below each tested row.
+     - Pending (``plan:case:abut_vgnd_edge``) until step 8, with a fault at the VGND edge.
+
+Changes to the row found while drawing the first cells
+------------------------------------------------------
+
+These were not part of a review. They were found by reading the kit's Magic rules and by the sign-off runs on the first three cells, and each changed the row description in ``fo16/row.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A
+     - At the plan's 0.46 um gate pitch, two gates with three contact columns need 0.92 + 0.52 = 1.44 um, and three sites give 1.38 um, so fo16_inv_4 could not be three sites.
+     - major
+     - Gate pitch 0.43 um: 0.15 um of poly, 0.055 um to each licon (licon.11 outside the standard-cell relief) and a 0.17 um licon. Contact columns start 0.26 um in from the side.
+     - ``test_widths_are_whole_sites``, and signoff's drc and abutment checks.
+   * - B
+     - Two licons on a finger's outer contact column need 0.06 um at both ends (licon.5c), since only 0.04 um is left at the cell's side, so 0.59 um holds one.
+     - major
+     - Contacted fingers are at least 0.63 um.
+     - ``test_every_diffusion_contact_has_two_cuts`` and the case ``finger_too_narrow``.
+   * - C
+     - A poly contact must stay 0.235 um from p diffusion (licon.9 with psdm.5a) and 0.11 um from psdm, which a p diffusion starting 0.225 um above the gap track's licon would break.
+     - major
+     - p diffusion from y = 2.54 um, and the nsdm to psdm edge at 2.41 um.
+     - signoff's drc check on every cell.
+   * - D
+     - Tap implant islands that touched the row edge met a tap placed elsewhere in the flipped row corner to corner (KLayout nsdm.1, nsdm.2, psdm.1, psdm.2 in signoff's abutment array), and taps 0.125 um from the edge were 0.25 um from a mirrored tap (difftap.3).
+     - major
+     - Each tap sits in an implant island 0.38 um in from its rail, with the band's own implant between the island and the row edge.
+     - signoff's abutment check.
+   * - E
+     - A poly pad drawn 0.005 um from the gate of its own net left a notch (poly.2 in Magic's DRC of fo16_inv_4).
+     - minor
+     - A pad beside a gate of its own net grows onto it, and a pad beside another net's gate stops the generator.
+     - signoff's drc check, and the case ``pad_beside_other_gate``.
+   * - F
+     - The VNB label on the row edge lay outside the pwell that Magic draws around n diffusion, so ``lef write`` left PIN VNB out without a message.
+     - minor
+     - VNB is labelled over the n diffusion, and ``fo16/abstract/library.py`` stops when the LEF's pins differ from the schematic's ports.
+     - The case ``no_vnb.lef`` in ``tests/test_abstract.py``.
+   * - G
+     - mcon pairs at 0.18 um either side of a rail need li1 0.265 um either side, and a drain strap must stay 0.17 um from it.
+     - minor
+     - n and p diffusions start 0.47 um from the rails, which leaves 1.43 um for an n finger and 2.43 um for a p finger.
+     - signoff's drc check on every cell, and the case ``widest_fingers`` (1.43 and 2.43 um), which must draw.
+   * - H
+     - signoff's spec row ``area_inv_4`` measures the bounding box of every layer (11.264 um2 with the nwell overhang and half rails), while its lvs figure for the same cell is the 7.5072 um2 boundary.
+     - minor
+     - None in the design: the stretch row gates nothing, and the boundary area is the one set beside the kit.
+     - The note on every signoff run.

@@ -1,0 +1,62 @@
+# Magic views of fo16 cells: .mag and the LEF abstract
+# Run from the project root with FO16_BUILD, FO16_SITE and FO16_CELLS set.
+
+set build $::env(FO16_BUILD)
+set site $::env(FO16_SITE)
+file mkdir $build/mag $build/lef
+
+proc subckt_ports {path cell} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text { } text
+    foreach line [split $text \n] {
+        if {[string tolower [lindex $line 0]] eq ".subckt" && [lindex $line 1] eq $cell} {
+            return [lrange $line 2 end]
+        }
+    }
+    puts stderr "error: $path has no .subckt $cell"
+    exit 1
+}
+
+foreach cell $::env(FO16_CELLS) {
+    gds read $build/gds/$cell.gds
+    load $cell
+
+    # port order and direction from the schematic's CDL
+    set netlist $build/cdl/$cell.cdl
+    readspice $netlist
+    foreach name [subckt_ports $netlist $cell] {
+        if {[port $name index -quiet] eq ""} {
+            puts stderr "error: $cell: the layout has no label for the port $name"
+            exit 1
+        }
+        if {[port $name class] eq "default"} {
+            puts stderr "error: $cell: $netlist gives no direction for $name"
+            exit 1
+        }
+        switch -- $name {
+            VPWR - VPB {port $name use power}
+            VGND - VNB {port $name use ground}
+            default {port $name use signal}
+        }
+    }
+
+    # Well taps are placed by the tools as such.
+    if {[string match *_tap_* $cell]} {
+        property LEFclass "CORE WELLTAP"
+    } else {
+        property LEFclass CORE
+    }
+    property LEFsite $site
+    property LEFsymmetry "X Y"
+    lef write $build/lef/$cell.lef -toplayer
+
+    # Saving by a path would rename the cell, so save from its folder.
+    set here [pwd]
+    cd $build/mag
+    save $cell
+    cd $here
+}
+puts "views: done"
+quit -noprompt

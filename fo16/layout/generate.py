@@ -1,0 +1,368 @@
+"""Stick diagram and row description to GDS, with gdstk."""
+
+import dataclasses
+import datetime
+import math
+import tomllib
+from pathlib import Path
+
+import gdstk
+
+from .stick import RAILS, StickError
+
+ROW_FILE = Path(__file__).resolve().parents[1] / "row.toml"
+STAMP = datetime.datetime(2000, 1, 1)
+
+# Fixed sizes of the kit's contacts and wires, in nm
+LICON = 170
+LICON_PITCH = 340
+DIFF_AROUND_LICON = 40
+DIFF_AROUND_LICON_END = 60
+TAP_AROUND_LICON_END = 120
+POLY_AROUND_LICON = 50
+POLY_AROUND_LICON_END = 80
+LI1_WIDTH = 170
+LI1_AROUND_LICON_END = 80
+LI1_PAD_LENGTH = 340
+MCON = 170
+ENDCAP = 130
+DIFF_MARGIN = 135
+
+
+def nm(value):
+    return round(value * 1000)
+
+
+@dataclasses.dataclass
+class Row:
+    """row.toml in nm."""
+
+    values: dict
+
+    def __getattr__(self, key):
+        section, _, name = key.partition("__")
+        value = self.values[section][name] if name else self.values[section]
+        return nm(value) if isinstance(value, float) else value
+
+    def layer(self, name):
+        number, datatype = self.values["layers"][name]
+        return {"layer": number, "datatype": datatype}
+
+    def track_y(self, track):
+        return self.tracks__offset + track * self.tracks__pitch
+
+    def column_x(self, column):
+        return self.columns__first + column * self.columns__pitch
+
+
+def load_row(path=ROW_FILE):
+    with open(path, "rb") as handle:
+        return Row(tomllib.load(handle))
+
+
+class Shapes:
+    """Rectangles by layer, and by net where the layer carries one."""
+
+    def __init__(self):
+        self.boxes = {}
+
+    def add(self, layer, box, net=None):
+        left, bottom, right, top = box
+        self.boxes.setdefault(layer, {}).setdefault(net, []).append((min(left, right), min(bottom, top), max(left, right), max(bottom, top)))
+
+    def of(self, layer, net=None):
+        return self.boxes.get(layer, {}).get(net, [])
+
+    def nets(self, layer):
+        return sorted(net for net in self.boxes.get(layer, {}) if net is not None)
+
+
+def merged(boxes, row, layer):
+    rectangles = [gdstk.rectangle((left / 1000, bottom / 1000), (right / 1000, top / 1000)) for left, bottom, right, top in boxes]
+    return gdstk.boolean(rectangles, [], "or", precision=1e-4, **row.layer(layer)) if rectangles else []
+
+
+def overlaps(first, second):
+    return first[0] < second[2] and second[0] < first[2] and first[1] < second[3] and second[1] < first[3]
+
+
+# Devices
+
+def contact_rows(width):
+    """Centres of the licons along a finger, from its bottom edge."""
+    count = (width - 2 * DIFF_AROUND_LICON_END - LICON) // LICON_PITCH + 1
+    span = count * LICON + (count - 1) * (LICON_PITCH - LICON)
+    start = (width - span) // 2 // 5 * 5
+    return [start + LICON // 2 + index * LICON_PITCH for index in range(count)]
+
+
+def diffusion_span(row, device):
+    if device.kind == "N":
+        return row.devices__n_bottom, row.devices__n_bottom + nm(device.width)
+    return row.devices__p_top - nm(device.width), row.devices__p_top
+
+
+def runs(stick, device):
+    """Maximal diffusion runs as (first column, last column)."""
+    found, start, columns = [], None, device.columns + [None]
+    for column, entry in enumerate(columns):
+        if entry and start is None:
+            if entry[0] == "gate":
+                raise StickError(stick.path, device.line, f"the gate in column {column} has no diffusion on its left")
+            start = column
+        elif not entry and start is not None:
+            if column % 2 == 0:
+                raise StickError(stick.path, device.line, f"the gate in column {column - 1} has no diffusion on its right")
+            found.append((start, column - 1))
+            start = None
+    for first, last in found:
+        if first == last:
+            raise StickError(stick.path, device.line, f"the contact in column {first} has no gate beside it")
+    return found
+
+
+def check_devices(stick, row):
+    width = nm(stick.width)
+    if width % row.site_width:
+        raise StickError(stick.path, stick.width_line, f"width {stick.width:g} um is not a whole number of {row.site_width / 1000:g} um sites")
+    for device in stick.rows.values():
+        if device.tap:
+            continue
+        finger = nm(device.width)
+        room = row.devices__n_top - row.devices__n_bottom if device.kind == "N" else row.devices__p_top - row.devices__p_bottom
+        if finger % row.grid or finger < row.devices__min_contacted_width or finger > room:
+            raise StickError(stick.path, device.line, f"finger width {device.width:g} um is off the {row.grid} nm grid or outside "
+                             f"{row.devices__min_contacted_width / 1000:g} to {room / 1000:g} um")
+        if device.columns and row.column_x(len(device.columns) - 1) + LICON // 2 + DIFF_AROUND_LICON + DIFF_MARGIN > width:
+            raise StickError(stick.path, device.line, f"{len(device.columns)} columns do not fit in {stick.width:g} um")
+        own, other = ("VPWR", "VGND") if device.kind == "P" else ("VGND", "VPWR")
+        for column, entry in enumerate(device.columns):
+            if entry and entry[1] == other:
+                raise StickError(stick.path, device.line, f"{other} in column {column} of the {device.kind} row")
+            if entry and entry[0] == "gate" and entry[1] == own:
+                raise StickError(stick.path, device.line, f"a gate on the rail {own} in column {column}")
+
+
+def draw_devices(stick, row, shapes):
+    contacts = {}  # (kind, column): licon centres in y
+    for kind, device in stick.rows.items():
+        if device.tap:
+            continue
+        bottom, top = diffusion_span(row, device)
+        centres = [bottom + offset for offset in contact_rows(nm(device.width))]
+        for first, last in runs(stick, device):
+            left = row.column_x(first) - LICON // 2 - DIFF_AROUND_LICON
+            right = row.column_x(last) + LICON // 2 + DIFF_AROUND_LICON
+            shapes.add("diff", (left, bottom, right, top), kind)
+        for column, entry in enumerate(device.columns):
+            if not entry:
+                continue
+            x = row.column_x(column)
+            if entry[0] == "contact":
+                contacts[kind, column] = centres
+                for y in centres:
+                    shapes.add("licon", (x - LICON // 2, y - LICON // 2, x + LICON // 2, y + LICON // 2))
+                low, high = centres[0] - LICON // 2 - LI1_AROUND_LICON_END, centres[-1] + LICON // 2 + LI1_AROUND_LICON_END
+                if entry[1] == "VGND":
+                    low = 0
+                elif entry[1] == "VPWR":
+                    high = row.height
+                shapes.add("li1", (x - LI1_WIDTH // 2, low, x + LI1_WIDTH // 2, high), entry[1])
+            else:
+                half = row.devices__length // 2
+                low, high = bottom - ENDCAP, top + ENDCAP
+                other = stick.rows["N" if kind == "P" else "P"]
+                if not other.tap and column < len(other.columns) and other.columns[column] == entry:
+                    low, high = (row.devices__n_bottom - ENDCAP, high) if kind == "P" else (low, row.devices__p_top + ENDCAP)
+                shapes.add("poly", (x - half, low, x + half, high), entry[1])
+    return contacts
+
+
+def tap_islands(row):
+    """(kind, implant, island bottom, island top) of the two taps."""
+    island = row.taps__height + 2 * row.taps__implant_around
+    low = row.taps__island_margin
+    high = row.height - row.taps__island_margin
+    return [("N", "psdm", low, low + island), ("P", "nsdm", high - island, high)]
+
+
+def draw_taps(stick, row, shapes):
+    width = nm(stick.width)
+    x, half = width // 2, row.taps__width // 2
+    for kind, implant, low, high in tap_islands(row):
+        if not stick.rows[kind].tap:
+            continue
+        bottom, top = low + row.taps__implant_around, high - row.taps__implant_around
+        shapes.add("tap", (x - half, bottom, x + half, top))
+        shapes.add(implant, (0, low, width, high))
+        first = bottom + TAP_AROUND_LICON_END + LICON // 2
+        last = top - TAP_AROUND_LICON_END - LICON // 2
+        count = (last - first) // LICON_PITCH + 1
+        step = (last - first) // max(1, count - 1)
+        for y in [first + index * step for index in range(count)] if count > 1 else [(first + last) // 2]:
+            shapes.add("licon", (x - LICON // 2, y - LICON // 2, x + LICON // 2, y + LICON // 2))
+        reach = TAP_AROUND_LICON_END - LI1_AROUND_LICON_END
+        strap = (0, top - reach) if kind == "N" else (bottom + reach, row.height)
+        shapes.add("li1", (x - LI1_WIDTH // 2, strap[0], x + LI1_WIDTH // 2, strap[1]), "VGND" if kind == "N" else "VPWR")
+
+
+# Routes and pads
+
+def point_y(stick, row, layer, column, track, contacts, line):
+    if isinstance(track, int):
+        if not 0 <= track < row.tracks__count:
+            raise StickError(stick.path, line, f"track {track} is outside the row's {row.tracks__count} tracks")
+        return row.track_y(track)
+    device = stick.rows[track]
+    if device.tap:
+        raise StickError(stick.path, line, f"the {track} row is a tap")
+    bottom, top = diffusion_span(row, device)
+    if layer == "poly":
+        entry = device.columns[column] if column < len(device.columns) else None
+        if not entry or entry[0] != "gate":
+            raise StickError(stick.path, line, f"column {column} has no gate in the {track} row")
+        return bottom if track == "P" else top
+    if (track, column) not in contacts:
+        raise StickError(stick.path, line, f"column {column} has no contact in the {track} row")
+    return contacts[track, column][0] if track == "P" else contacts[track, column][-1]
+
+
+def draw_routes(stick, row, shapes, contacts):
+    width = nm(stick.width)
+    for route in stick.routes:
+        half = (row.devices__length if route.layer == "poly" else LI1_WIDTH) // 2
+        points = []
+        for column, track in route.points:
+            x = row.column_x(column)
+            if x + half > width:
+                raise StickError(stick.path, route.line, f"column {column} is outside the cell")
+            points.append((x, point_y(stick, row, route.layer, column, track, contacts, route.line)))
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            shapes.add(route.layer, (min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half), route.net)
+
+    for pad in stick.pads:
+        if pad.track != row.gap__track:
+            raise StickError(stick.path, pad.line, f"a poly contact sits on the gap track {row.gap__track}, not on track {pad.track}")
+        x, y = row.column_x(pad.column), row.track_y(pad.track)
+        if x + LI1_PAD_LENGTH // 2 > width:
+            raise StickError(stick.path, pad.line, f"column {pad.column} is outside the cell")
+        shapes.add("licon", (x - LICON // 2, y - LICON // 2, x + LICON // 2, y + LICON // 2))
+        reach_x, reach_y = LICON // 2 + POLY_AROUND_LICON, LICON // 2 + POLY_AROUND_LICON_END
+        left, right = x - reach_x, x + reach_x
+
+        # A pad beside a gate of its own net grows onto it, which leaves no notch between them.
+        for side in (-1, 1):
+            beside = row.column_x(pad.column + side)
+            for net in shapes.nets("poly"):
+                for box in shapes.of("poly", net):
+                    if (box[0] + box[2]) // 2 == beside and box[1] < y + reach_y and box[3] > y - reach_y:
+                        if net != pad.net:
+                            raise StickError(stick.path, pad.line, f"the pad of {pad.net} sits beside {net} poly in column {pad.column + side}")
+                        left, right = min(left, beside), max(right, beside)
+        shapes.add("poly", (left, y - reach_y, right, y + reach_y), pad.net)
+        shapes.add("li1", (x - LI1_PAD_LENGTH // 2, y - LI1_WIDTH // 2, x + LI1_PAD_LENGTH // 2, y + LI1_WIDTH // 2), pad.net)
+    if stick.pads:
+        y = row.track_y(row.gap__track)
+        shapes.add("npc", (0, y - row.gap__npc_half_height, width, y + row.gap__npc_half_height))
+
+
+def check_shorts(stick, shapes):
+    for layer in ("poly", "li1"):
+        nets = shapes.nets(layer)
+        for index, first in enumerate(nets):
+            for second in nets[index + 1:]:
+                if any(overlaps(one, other) for one in shapes.of(layer, first) for other in shapes.of(layer, second)):
+                    raise StickError(stick.path, 0, f"{layer} of {first} runs into {layer} of {second}")
+
+
+# Row furniture
+
+def draw_row(stick, row, shapes):
+    width, height = nm(stick.width), row.height
+    shapes.add("areaid_standardc", (0, 0, width, height))
+    shapes.add("boundary", (0, 0, width, height))
+    half = row.rails__met1_width // 2
+    for net, y in (("VGND", 0), ("VPWR", height)):
+        shapes.add("met1", (0, y - half, width, y + half), net)
+        shapes.add("li1", (0, y - row.rails__li1_half_height, width, y + row.rails__li1_half_height), net)
+        for x in range(row.rails__mcon_offset, width, row.rails__mcon_pitch):
+            for offset in row.values["rails"]["mcon_rows"]:
+                centre = y + nm(offset)
+                shapes.add("mcon", (x - MCON // 2, centre - MCON // 2, x + MCON // 2, centre + MCON // 2))
+    overhang = row.wells__nwell_overhang
+    shapes.add("nwell", (-overhang, row.wells__nwell_bottom, width + overhang, row.wells__nwell_top))
+    split = row.wells__implant_split
+    bands = [("nsdm", 0, split), ("psdm", split, height)]
+    for kind, implant, low, high in tap_islands(row):
+        if stick.rows[kind].tap:
+            bands = [piece for name, bottom, top in bands
+                     for piece in ([(name, bottom, top)] if name == implant or top <= low or bottom >= high
+                                   else [(name, bottom, low), (name, high, top)])]
+    for name, bottom, top in bands:
+        if top > bottom:
+            shapes.add(name, (0, bottom, width, top))
+
+
+def labels(stick, row, shapes, cell, has_devices):
+    width = nm(stick.width)
+    for net in stick.pins:
+        boxes = shapes.of("li1", net)
+        if not boxes:
+            raise StickError(stick.path, 0, f"the pin {net} has no li1")
+        for polygon in merged(boxes, row, "li1_pin"):
+            cell.add(polygon)
+            inside = max(polygon_boxes(polygon, boxes), key=lambda box: ((box[2] - box[0]) * (box[3] - box[1]), -box[0], -box[1]))
+            cell.add(gdstk.Label(net, ((inside[0] + inside[2]) / 2000, (inside[1] + inside[3]) / 2000), **texttype(row, "li1_label")))
+    for net, y in (("VGND", 0), ("VPWR", row.height)):
+        for polygon in merged(shapes.of("met1", net), row, "met1_pin"):
+            cell.add(polygon)
+        cell.add(gdstk.Label(net, (width / 2000, y / 1000), **texttype(row, "met1_label")))
+    if has_devices:
+        cell.add(gdstk.Label("VPB", (width / 2000, row.height / 1000), **texttype(row, "nwell_label")))
+        # Magic draws pwell only around n diffusion, so VNB is labelled there.
+        left, bottom, right, top = (shapes.of("diff", "N") or [(0, 0, width, 0)])[0]
+        cell.add(gdstk.Label("VNB", ((left + right) / 2000, (bottom + top) / 2000), **texttype(row, "pwell_label")))
+
+
+def polygon_boxes(polygon, boxes):
+    """The boxes that lie inside one merged polygon."""
+    found = [box for box in boxes if polygon.contain(((box[0] + box[2]) / 2000, (box[1] + box[3]) / 2000))]
+    return found or boxes
+
+
+def texttype(row, name):
+    number, datatype = row.values["layers"][name]
+    return {"layer": number, "texttype": datatype}
+
+
+# Whole cell
+
+ORDER = ["nwell", "diff", "tap", "poly", "licon", "npc", "nsdm", "psdm", "li1", "mcon", "met1", "areaid_standardc", "boundary"]
+
+
+def build(stick, row):
+    """The cell for one stick, as a gdstk.Cell. Raises StickError on any fault."""
+    check_devices(stick, row)
+    shapes = Shapes()
+    has_devices = any(not device.tap and device.columns for device in stick.rows.values())
+    contacts = draw_devices(stick, row, shapes)
+    draw_taps(stick, row, shapes)
+    draw_routes(stick, row, shapes, contacts)
+    check_shorts(stick, shapes)
+    draw_row(stick, row, shapes)
+
+    cell = gdstk.Cell(stick.name)
+    for layer in ORDER:
+        boxes = [box for net in sorted(shapes.boxes.get(layer, {}), key=lambda net: net or "") for box in shapes.of(layer, net)]
+        for polygon in merged(boxes, row, layer):
+            cell.add(polygon)
+    labels(stick, row, shapes, cell, has_devices)
+    return cell
+
+
+def write(cells, path):
+    library = gdstk.Library("fo16", unit=1e-6, precision=1e-9)
+    for cell in cells:
+        library.add(cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path), timestamp=STAMP)

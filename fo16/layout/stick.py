@@ -1,0 +1,176 @@
+"""Reader for the text stick diagrams in fo16/sticks."""
+
+import dataclasses
+import re
+from pathlib import Path
+
+RAILS = ("VPWR", "VGND")
+DIRECTIVES = ("cell", "width", "pins", "nets", "P", "N", "poly", "pad", "li1")
+
+
+class StickError(Exception):
+    """A fault in a stick file, with the file and line that hold it."""
+
+    def __init__(self, path, line, message):
+        where = f"{path}:{line}" if line else str(path)
+        super().__init__(f"{where}: {message}")
+
+
+@dataclasses.dataclass
+class DeviceRow:
+    kind: str  # "P" or "N"
+    width: float  # finger width in um; 0 for a tap row
+    columns: list  # per column: ("contact", net), ("gate", net) or None
+    tap: bool
+    line: int
+
+
+@dataclasses.dataclass
+class Route:
+    layer: str  # "poly" or "li1"
+    net: str
+    points: list  # (column, track), where a track may be "P" or "N"
+    line: int
+
+
+@dataclasses.dataclass
+class Pad:
+    net: str
+    column: int
+    track: int
+    line: int
+
+
+@dataclasses.dataclass
+class Stick:
+    path: Path
+    name: str
+    width: float
+    width_line: int
+    pins: list
+    nets: list
+    rows: dict
+    routes: list
+    pads: list
+
+    def known(self, net):
+        return net in RAILS or net in self.pins or net in self.nets
+
+
+def _number(path, line, word, what):
+    try:
+        value = float(word)
+    except ValueError:
+        raise StickError(path, line, f"{what} '{word}' is not a number") from None
+    if value <= 0:
+        raise StickError(path, line, f"{what} {word} must be positive")
+    return value
+
+
+def _point(path, line, word):
+    match = re.fullmatch(r"(\d+),(\d+|P|N)", word)
+    if not match:
+        raise StickError(path, line, f"'{word}' is not a point COLUMN,TRACK (TRACK may be P or N)")
+    track = match[2] if match[2] in ("P", "N") else int(match[2])
+    return int(match[1]), track
+
+
+def _device_row(path, line, kind, words):
+    if words == ["tap"]:
+        return DeviceRow(kind, 0.0, [], True, line)
+    if len(words) < 2:
+        raise StickError(path, line, f"the {kind} row needs a finger width and its columns")
+    width = _number(path, line, words[0], "finger width")
+    columns = []
+    for index, word in enumerate(words[1:]):
+        gate = re.fullmatch(r"\[(\w+)\]", word)
+        if word == "-":
+            columns.append(None)
+        elif index % 2 == 0:
+            if gate:
+                raise StickError(path, line, f"column {index} is a contact column, and holds the gate {word}")
+            if not re.fullmatch(r"\w+", word):
+                raise StickError(path, line, f"column {index}: '{word}' is not a net name")
+            columns.append(("contact", word))
+        else:
+            if not gate:
+                raise StickError(path, line, f"column {index} is a gate column, and holds '{word}' (write gates as [NET])")
+            columns.append(("gate", gate[1]))
+    return DeviceRow(kind, width, columns, False, line)
+
+
+def read(path):
+    """Parse one stick file. Every fault raises StickError naming the file and line."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise StickError(path, 0, f"cannot read the stick file ({error.__class__.__name__}: {error})") from None
+
+    name = width = None
+    width_line = last = 0
+    pins, nets, rows, routes, pads = [], [], {}, [], []
+    for number, raw in enumerate(text.splitlines(), 1):
+        words = raw.split("#", 1)[0].split()
+        if not words:
+            continue
+        last = number
+        head, rest = words[0], words[1:]
+        if head not in DIRECTIVES:
+            raise StickError(path, number, f"unknown directive '{head}'")
+        if head != "cell" and name is None:
+            raise StickError(path, number, "the first directive must be 'cell NAME'")
+
+        if head == "cell":
+            if name is not None or len(rest) != 1:
+                raise StickError(path, number, "'cell NAME' must come once, first")
+            name = rest[0]
+            if name != path.stem:
+                raise StickError(path, number, f"cell {name} is in a file named {path.name}")
+        elif head == "width":
+            if len(rest) != 1:
+                raise StickError(path, number, "'width' takes one value in um")
+            width = _number(path, number, rest[0], "width")
+            width_line = number
+        elif head in ("pins", "nets"):
+            for net in rest:
+                if not re.fullmatch(r"[A-Za-z]\w*", net) or net in RAILS or net in pins + nets:
+                    raise StickError(path, number, f"'{net}' can't be declared here")
+            (pins if head == "pins" else nets).extend(rest)
+        elif head in ("P", "N"):
+            if head in rows:
+                raise StickError(path, number, f"a second {head} row")
+            rows[head] = _device_row(path, number, head, rest)
+        elif head in ("poly", "li1"):
+            if len(rest) < 3:
+                raise StickError(path, number, f"'{head} NET POINT POINT ...' needs a net and two points or more")
+            points = [_point(path, number, word) for word in rest[1:]]
+            for (c1, t1), (c2, t2) in zip(points, points[1:]):
+                if c1 != c2 and t1 != t2:
+                    raise StickError(path, number, f"{head} segment {c1},{t1} to {c2},{t2} is neither across nor up")
+            routes.append(Route(head, rest[0], points, number))
+        elif head == "pad":
+            if len(rest) != 2:
+                raise StickError(path, number, "'pad NET COLUMN,TRACK'")
+            column, track = _point(path, number, rest[1])
+            if not isinstance(track, int):
+                raise StickError(path, number, "a pad sits on a numbered track")
+            pads.append(Pad(rest[0], column, track, number))
+
+    if name is None:
+        raise StickError(path, 0, "no 'cell NAME' line")
+    if width is None:
+        raise StickError(path, last, "no 'width' line before the end of the file")
+    for kind in ("P", "N"):
+        if kind not in rows:
+            raise StickError(path, last, f"no {kind} device row before the end of the file")
+    stick = Stick(path, name, width, width_line, pins, nets, rows, routes, pads)
+
+    for row in rows.values():
+        for column, entry in enumerate(row.columns):
+            if entry and not stick.known(entry[1]):
+                raise StickError(path, row.line, f"unknown net '{entry[1]}' in column {column}")
+    for item in [*routes, *pads]:
+        if not stick.known(item.net):
+            raise StickError(path, item.line, f"unknown net '{item.net}'")
+    return stick

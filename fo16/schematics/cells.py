@@ -1,0 +1,88 @@
+"""Schematics of the fo16 cells, read by both netlisters."""
+
+from dataclasses import dataclass
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+LENGTH = 0.15
+
+
+@dataclass(frozen=True)
+class Device:
+    """One finger of a kit transistor, sized in um."""
+
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    width: float
+    length: float = LENGTH
+
+    @property
+    def terminals(self):
+        return (self.drain, self.gate, self.source, self.bulk)
+
+
+@dataclass(frozen=True)
+class Cell:
+    """Ports in subcircuit order. A port that is neither an input nor an output is bidirectional."""
+
+    name: str
+    ports: tuple
+    inputs: tuple = ()
+    outputs: tuple = ()
+    devices: tuple = ()
+
+    def direction(self, port):
+        if port in self.inputs:
+            return "input"
+        if port in self.outputs:
+            return "output"
+        return "inout"
+
+    @property
+    def internal_nets(self):
+        nets = []
+        for device in self.devices:
+            for net in device.terminals:
+                if net not in self.ports and net not in nets:
+                    nets.append(net)
+        return tuple(nets)
+
+
+def fingers(prefix, model, count, drain, gate, source, bulk, width):
+    return tuple(Device(f"{prefix}{index}", model, drain, gate, source, bulk, width) for index in range(count))
+
+
+def cell(name, ports, inputs="", outputs="", devices=()):
+    return Cell(name, tuple(ports.split()), tuple(inputs.split()), tuple(outputs.split()), tuple(devices))
+
+
+CELLS = (
+    cell(
+        "fo16_inv_4",
+        "A VGND VNB VPB VPWR Y",
+        inputs="A",
+        outputs="Y",
+        devices=(
+            *fingers("N", NFET, 2, "Y", "A", "VGND", "VNB", 1.30),
+            *fingers("P", PFET, 2, "Y", "A", "VPWR", "VPB", 2.00),
+        ),
+    ),
+    # HI drives the nfet gate and LO the pfet gate, so neither output ties a gate to a rail
+    cell(
+        "fo16_tie_1",
+        "HI LO VGND VNB VPB VPWR",
+        outputs="HI LO",
+        devices=(
+            Device("P0", PFET, "HI", "LO", "VPWR", "VPB", 1.00),
+            Device("N0", NFET, "LO", "HI", "VGND", "VNB", 0.65),
+        ),
+    ),
+    # Wells are tied to the rails in the layout only
+    cell("fo16_tap_1", "VGND VPWR"),
+)
+
+BY_NAME = {item.name: item for item in CELLS}

@@ -1,0 +1,48 @@
+"""CDL and SPICE text of the fo16 cells, with the standard library only."""
+
+from pathlib import Path
+
+TOOL = "plain netlister"
+LIBRARY = "fo16"
+PIN_INFO = {"input": "I", "output": "O", "inout": "B"}
+
+
+def number(value):
+    return f"{value:g}"
+
+
+def device_line(device):
+    nets = " ".join(device.terminals)
+    return f"X{device.name} {nets} {device.model} w={number(device.width)} l={number(device.length)}"
+
+
+def subcircuit(cell, dialect):
+    ports = " ".join(cell.ports)
+    devices = [device_line(device) for device in cell.devices]
+    if dialect == "cdl":
+        pins = " ".join(f"{port}:{PIN_INFO[cell.direction(port)]}" for port in cell.ports)
+        return [f".SUBCKT {cell.name} {ports}", f"*.PININFO {pins}", *devices, f".ENDS {cell.name}"]
+    return [f".subckt {cell.name} {ports}", *devices, ".ends"]
+
+
+def text(title, cells, dialect, tool):
+    lines = [f"* {title}, written by fo16/schematics ({tool})"]
+    for cell in cells:
+        lines += ["", *subcircuit(cell, dialect)]
+    return "\n".join(lines) + "\n"
+
+
+def write(cells, out, tool, library=True):
+    """Write one file per cell and dialect, and the whole library when asked. Returns the paths written."""
+    written = []
+    for dialect in ("cdl", "spice"):
+        folder = Path(out) / dialect
+        folder.mkdir(parents=True, exist_ok=True)
+        files = [(cell.name, [cell]) for cell in cells]
+        if library:
+            files.append((LIBRARY, cells))
+        for title, contents in files:
+            path = folder / f"{title}.{dialect}"
+            path.write_text(text(title, contents, dialect, tool), newline="\n")
+            written.append(path)
+    return written

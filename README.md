@@ -1,0 +1,54 @@
+# foqa and fo16
+
+fo16 is a small SKY130 standard-cell library for the pad ring: a 16-track row, 5.44 um tall on a 0.34 um track pitch, with its own 0.46 um site, 0.96 um met1 rails and pins on li1. Its cells drive and receive at the pads, so they use wide folded devices with two cuts on every contact that can hold them. foqa is the Python QA kit that goes with it. It will check any library laid out the way open_pdks installs one, for the faults that the usual flow misses: cells that break when they abut, LEF that drifts from the GDS, pins a router can't reach, wells and implants that break at a cell edge, and connections that rest on a single cut. fo16 is also foqa's test bed, because every fault foqa claims to catch is planted into a copy of fo16.
+
+Every fo16 view is built from source. The layout comes from a text stick diagram per cell (`fo16/sticks`, described in `doc/sticks.md`), the schematics from Hdl21, and the abstracts from Magic.
+
+## Set-up
+
+On a fresh machine two commands do everything:
+
+```
+make          # installs the venvs on first use, then builds every fo16 view into build/fo16
+make test     # what CI runs: the build, extraction, signoff run and pytest
+```
+
+`make` needs Python 3.11 as `python3`, the SKY130 kit in `$PDK_ROOT` (sky130A), and Magic, Netgen, ngspice, Icarus Verilog and KLayout's Python module on the machine. It makes two venvs: `.venv/tools` (gdstk, pytest) and `.venv/hdl21` (Hdl21 and sky130-hdl21, which need a pydantic older than the tools' own).
+
+The project also needs `signoff`, the sign-off command installed on the machine. It judges what the build made and builds nothing. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason. The locked part of the configuration, `signoff/fo16.limits.toml`, is a copy of the project's shared lock and is never edited here.
+
+## Build steps
+
+| target | tool | result |
+|---|---|---|
+| `make gds` | `python -m fo16.layout` (gdstk) | `build/fo16/gds/CELL.gds`, `fo16.gds` |
+| `make cdl` | `fo16/schematics` (Hdl21) | `build/fo16/cdl/CELL.cdl`, `fo16.cdl`, `build/fo16/spice/` |
+| `make lef`, `make mag` | Magic `lef write -toplayer` (`fo16/abstract/views.tcl`) | `build/fo16/lef/CELL.lef`, `fo16.lef`, `fo16site.lef`, `build/fo16/mag/` |
+| `make maglef` | Magic `lef read` | `build/fo16/maglef/` |
+| `make verilog` | copies `fo16/verilog` | `build/fo16/verilog/` |
+| `make extract` | `signoff extract` | `build/extracted/CELL.spice` |
+| `make signoff` | `signoff run signoff/fo16.toml` | `build/signoff/fo16/report.json` |
+| `make pytest` | pytest | |
+
+`CELL=fo16_inv_4` limits a step to one cell. The library files (`fo16.gds`, `fo16.lef`, `fo16.cdl`, `fo16.v`) are written only when every cell is built.
+
+The schematics in `fo16/schematics/cells.py` are turned into Hdl21 modules on the sky130-hdl21 transistors, which are subcircuit calls to `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`. The netlist is written from the elaborated module, because Hdl21 7.0.0 writes no CDL and its SPICE gives W and L with unit suffixes and every model parameter. CI runs the Hdl21 netlister, and each netlist's first line says so. `make NETLISTER=plain` runs the plain Python netlister instead, which writes the same CDL from the same descriptions without the venv.
+
+## Cells
+
+| cell | function | width (um) | area (um2) | nearest kit cell |
+|---|---|---|---|---|
+| fo16_inv_4 | Y = !A | 1.38 | 7.5072 | sky130_fd_sc_hd__inv_4 |
+| fo16_tie_1 | HI = 1, LO = 0 | 1.38 | 7.5072 | sky130_fd_sc_hd__conb_1 |
+| fo16_tap_1 | ties VPB to VPWR and VNB to VGND | 0.46 | 2.5024 | sky130_fd_sc_hd__tapvpwrvgnd_1 |
+
+The areas are the lvs figures of `signoff run signoff/fo16.toml` in CI. fo16_inv_4 has two fingers on each side, 1.30 um n and 2.00 um p, so its total widths equal the kit's inv_4. fo16_tie_1 is a cross-coupled pair: HI drives the nfet's gate and LO the pfet's, so no gate is tied to a rail. fo16_tap_1 has no logic and is judged by the rails bench (`benches/rails.sp`), which holds its supply current to 1 nA at each corner. Magic extracts no well junction in a tap cell, so the bench sees a rail short or a stray device but nothing of the wells' own leakage.
+
+The rest of the library, its Liberty and Verilog timing, the routed bank and foqa itself are not built yet. `signoff/pending` lists each of them.
+
+## Documents
+
+- `doc/sticks.md`: the stick format and what the generator draws.
+- `doc/design_review.rst`: the findings of the plan's review and of the sign-off runs, with their fixes and tests.
+- `doc/foqa.md`: rules that foqa must follow when it is built.
+- `fo16/row.toml` and `fo16/rules.toml`: the row description, and the kit's minimum spacings beside the library's relaxed ones.
