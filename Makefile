@@ -66,10 +66,10 @@ verilog:
 	$(if $(WHOLE),cat $(foreach cell,$(CELLS),fo16/verilog/$(cell).v) > $(BUILD)/verilog/fo16.v)
 
 # Sign-off
-extract: all
+extract:
 	timeout 600 signoff extract signoff/fo16.toml
 
-signoff: all
+signoff:
 	timeout 2400 signoff run signoff/fo16.toml
 
 pytest: .venv/tools/.installed

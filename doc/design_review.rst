@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. Each row below is one finding: the case that failed, how bad it is, what changed, and the test or run that covers it. A part that is not built yet names the step of the plan's order of work that brings it, and has a row in ``signoff/pending``.
+Before any design work, the plan's review worked concrete cases through it on this machine's kit and tools. Each row below is one finding: the case that failed, how bad it is, what changed, and the test or run that covers it. A part that is not built yet names the step of the plan's order of work that brings it, and has a row in ``signoff/pending``.
 
 Findings of the review of the plan
 ----------------------------------

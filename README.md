@@ -30,7 +30,7 @@ The project also needs `signoff`, the sign-off command installed on the machine.
 | `make signoff` | `signoff run signoff/fo16.toml` | `build/signoff/fo16/report.json` |
 | `make pytest` | pytest | |
 
-`CELL=fo16_inv_4` limits a step to one cell. The library files (`fo16.gds`, `fo16.lef`, `fo16.cdl`, `fo16.v`) are written only when every cell is built.
+`make extract` and `make signoff` judge what is already built, so they follow `make`. `CELL=fo16_inv_4` limits a build step to one cell. The library files (`fo16.gds`, `fo16.lef`, `fo16.cdl`, `fo16.v`) are written only when every cell is built.
 
 The schematics in `fo16/schematics/cells.py` are turned into Hdl21 modules on the sky130-hdl21 transistors, which are subcircuit calls to `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`. The netlist is written from the elaborated module, because Hdl21 7.0.0 writes no CDL and its SPICE gives W and L with unit suffixes and every model parameter. CI runs the Hdl21 netlister, and each netlist's first line says so. `make NETLISTER=plain` runs the plain Python netlister instead, which writes the same CDL from the same descriptions without the venv.
 
