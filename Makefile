@@ -5,20 +5,22 @@ SHELL := /bin/bash
 PYTHON ?= python3
 JOBS ?= 2
 BUILD := build/fo16
+CORNERS := tt_025C_1v80 ss_100C_1v60
 
 CELLS := $(sort $(basename $(notdir $(wildcard fo16/sticks/*.stick))))
 CELL ?= $(CELLS)
-# The library files (fo16.gds, fo16.lef, fo16.cdl, fo16.v) are written only when every cell is built.
+# The library files (fo16.gds, fo16.lef, fo16.cdl) are written only when every cell is built.
 WHOLE := $(if $(filter-out $(CELL),$(CELLS)),,yes)
 
 TOOLS := .venv/tools/bin/python
 HDL21 := .venv/hdl21/bin/python
 NETLISTER ?= hdl21
-MAGIC := timeout 600 magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+STAGE := bin/stage
 
-.PHONY: all venv gds cdl lef mag maglef verilog extract signoff pytest test clean
+.PHONY: all venv gds cdl lef mag maglef extract lib verilog views signoff pytest test clean
 
-all: gds cdl lef maglef verilog
+all: gds cdl lef maglef extract lib verilog
 
 # Python environments
 .venv/tools/.installed: requirements.txt
@@ -37,56 +39,59 @@ venv: .venv/tools/.installed $(if $(filter hdl21,$(NETLISTER)),.venv/hdl21/.inst
 
 # Layout, schematics and abstracts
 gds: .venv/tools/.installed
-	$(TOOLS) -m fo16.layout --out $(BUILD)/gds $(if $(WHOLE),,$(CELL))
+	$(STAGE) gds timeout 300 $(TOOLS) -m fo16.layout --out $(BUILD)/gds $(if $(WHOLE),,$(CELL))
 
 ifeq ($(NETLISTER),hdl21)
 cdl: .venv/hdl21/.installed
-	$(HDL21) -m fo16.schematics --out $(BUILD) --netlister hdl21 $(if $(WHOLE),,$(CELL))
+	$(STAGE) cdl timeout 300 $(HDL21) -m fo16.schematics --out $(BUILD) --netlister hdl21 $(if $(WHOLE),,$(CELL))
 else
 cdl:
-	$(PYTHON) -m fo16.schematics --out $(BUILD) --netlister plain $(if $(WHOLE),,$(CELL))
+	$(STAGE) cdl timeout 300 $(PYTHON) -m fo16.schematics --out $(BUILD) --netlister plain $(if $(WHOLE),,$(CELL))
 endif
 
 lef mag: gds cdl
 	mkdir -p build/logs
-	FO16_BUILD=$(BUILD) FO16_SITE=fo16site FO16_CELLS="$(CELL)" $(MAGIC) fo16/abstract/views.tcl > build/logs/views.log 2>&1 \
+	FO16_BUILD=$(BUILD) FO16_SITE=fo16site FO16_CELLS="$(CELL)" $(STAGE) lef timeout 600 $(MAGIC) fo16/abstract/views.tcl > build/logs/views.log 2>&1 \
 		|| { tail -20 build/logs/views.log; exit 1; }
+	grep "^stage" build/logs/views.log
 	grep -q "^views: done" build/logs/views.log
 	$(PYTHON) fo16/abstract/library.py --lef $(BUILD)/lef $(if $(WHOLE),--library) $(CELL)
 
 maglef: lef
-	mkdir -p build/logs
-	FO16_BUILD=$(BUILD) FO16_CELLS="$(CELL)" $(MAGIC) fo16/abstract/maglef.tcl > build/logs/maglef.log 2>&1 \
+	FO16_BUILD=$(BUILD) FO16_CELLS="$(CELL)" timeout 600 $(MAGIC) fo16/abstract/maglef.tcl > build/logs/maglef.log 2>&1 \
 		|| { tail -20 build/logs/maglef.log; exit 1; }
 	grep -q "^maglef: done" build/logs/maglef.log
 
-verilog:
-	mkdir -p $(BUILD)/verilog
-	cp $(foreach cell,$(CELL),fo16/verilog/$(cell).v) $(BUILD)/verilog/
-	$(if $(WHOLE),cat $(foreach cell,$(CELLS),fo16/verilog/$(cell).v) > $(BUILD)/verilog/fo16.v)
+# Extraction, characterisation and the models read from Liberty
+extract: gds cdl
+	$(STAGE) extraction timeout 600 signoff extract signoff/fo16.toml
 
-# Sign-off
-extract:
-	timeout 600 signoff extract signoff/fo16.toml
+lib: extract lef .venv/tools/.installed
+	$(STAGE) characterisation timeout 1200 $(TOOLS) -m fo16.char $(foreach corner,$(CORNERS),--corner $(corner)) --jobs $(JOBS)
 
+verilog: lib
+	$(TOOLS) -m fo16.char.verilog --lib $(BUILD)/lib/fo16__tt_025C_1v80.lib --out $(BUILD)/verilog
+
+# Committed copies of the views, which signoff holds equal to the built ones
+views:
+	mkdir -p lef lib verilog cdl
+	cp $(BUILD)/lef/*.lef lef/
+	cp $(BUILD)/lib/*.lib lib/
+	cp $(BUILD)/verilog/*.v verilog/
+	cp $(BUILD)/cdl/*.cdl cdl/
+
+# Sign-off and tests, on what is built
 signoff:
-	timeout 2400 signoff run signoff/fo16.toml
+	$(STAGE) signoff timeout 2400 signoff run signoff/fo16.toml
 
 pytest: .venv/tools/.installed
-	timeout 900 $(TOOLS) -m pytest -q tests
-
-# Each stage prints its time, so CI shows where the budget goes.
-define stage
-	@start=$$(date +%s); $(MAKE) --no-print-directory $(2); status=$$?; \
-		echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
-endef
+	$(STAGE) pytest timeout 900 $(TOOLS) -m pytest -q tests
 
 test:
-	$(call stage,install,venv)
-	$(call stage,cells and views,all)
-	$(call stage,extraction,extract)
-	$(call stage,signoff,signoff)
-	$(call stage,pytest,pytest)
+	$(STAGE) install $(MAKE) --no-print-directory venv
+	$(MAKE) --no-print-directory all
+	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory pytest
 
 clean:
 	rm -rf build

@@ -69,7 +69,7 @@ Findings of the review of the plan
      - One ngspice process per point spends the whole CI budget on model loading, and a 50 ps time step moves delays by up to 5.8 ps.
      - major
      - One process per table stepping with ``alter`` in a ``.control`` loop, with a 10 ps maximum step.
-     - Not built yet (step 2, the characteriser): its stage time in CI and signoff's arcs check.
+     - ``fo16/char`` runs one ngspice process per table. Its stage time is printed on every CI run, and signoff's arcs check passes at tt and ss. A 10 ps step alone put fast-edge slews 1.6 ps off signoff's, so light loads and fast inputs get a step down to 1 ps (Characterisation, section Runs).
    * - 12
      - fo16_inv_4 can't reach the hd inv_4's 6.256 um2, because the kit's widths need two gates in this row.
      - minor
@@ -84,7 +84,7 @@ Findings of the review of the plan
 Cases from the second review of the plan
 ----------------------------------------
 
-These were found by reading the plan and the specification. All three are in foqa, which is not built yet, so no simulation could show them. Their rules are in ``doc/foqa.md``.
+These were found by reading the plan and the specification. All three are in foqa, which is not built yet, so no simulation could show them. Their rules are set down in the document "foqa: rules for the checks".
 
 .. list-table::
    :header-rows: 1

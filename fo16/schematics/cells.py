@@ -34,6 +34,7 @@ class Cell:
     inputs: tuple = ()
     outputs: tuple = ()
     devices: tuple = ()
+    functions: tuple = ()  # (output, Liberty function)
 
     def direction(self, port):
         if port in self.inputs:
@@ -56,8 +57,8 @@ def fingers(prefix, model, count, drain, gate, source, bulk, width):
     return tuple(Device(f"{prefix}{index}", model, drain, gate, source, bulk, width) for index in range(count))
 
 
-def cell(name, ports, inputs="", outputs="", devices=()):
-    return Cell(name, tuple(ports.split()), tuple(inputs.split()), tuple(outputs.split()), tuple(devices))
+def cell(name, ports, inputs="", outputs="", devices=(), functions=None):
+    return Cell(name, tuple(ports.split()), tuple(inputs.split()), tuple(outputs.split()), tuple(devices), tuple((functions or {}).items()))
 
 
 CELLS = (
@@ -66,6 +67,7 @@ CELLS = (
         "A VGND VNB VPB VPWR Y",
         inputs="A",
         outputs="Y",
+        functions={"Y": "!A"},
         devices=(
             *fingers("N", NFET, 2, "Y", "A", "VGND", "VNB", 1.30),
             *fingers("P", PFET, 2, "Y", "A", "VPWR", "VPB", 2.00),
@@ -76,6 +78,7 @@ CELLS = (
         "fo16_tie_1",
         "HI LO VGND VNB VPB VPWR",
         outputs="HI LO",
+        functions={"HI": "1", "LO": "0"},
         devices=(
             Device("P0", PFET, "HI", "LO", "VPWR", "VPB", 1.00),
             Device("N0", NFET, "LO", "HI", "VGND", "VNB", 0.65),

@@ -1,13 +1,13 @@
-// fo16_tap_1: well ties, no logic
+// fo16_tap_1, written by fo16/char/verilog.py from fo16__tt_025C_1v80.lib; do not edit
 `timescale 1ns / 1ps
 `celldefine
 module fo16_tap_1 (
 `ifdef USE_POWER_PINS
-    VPWR, VGND
+    VGND, VPWR
 `endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND;
+    inout VGND, VPWR;
 `endif
 endmodule
 `endcelldefine

@@ -1,0 +1,206 @@
+"""Run the ngspice decks of each cell at one corner and turn their output into Liberty figures."""
+
+import concurrent.futures
+import dataclasses
+import itertools
+import math
+import re
+import subprocess
+from pathlib import Path
+
+from . import decks, logic
+
+NGSPICE_HANG = 1800  # seconds; only to fail a hung run, never to shorten one
+
+
+class CharError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Task:
+    cell: object  # fo16.schematics.cells.Cell
+    corner: object
+    netlist: Path
+    ports: tuple
+    arc: object = None  # None for the static states
+
+    @property
+    def name(self):
+        return f"{self.arc.pin}_{self.arc.output}" if self.arc else "static"
+
+
+def netlist_ports(path, cell):
+    """The ports of .subckt CELL in an extracted netlist, which must hold exactly the schematic's ports."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CharError(f"{cell.name}: cannot read the extracted netlist {path} ({error.__class__.__name__}); run make extract") from None
+    text = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"(?im)^\.subckt\s+{re.escape(cell.name)}\s+([^\n]*)$", text)
+    if not found or not re.search(rf"(?im)^\.ends\b", text[found.end():]):
+        raise CharError(f"{cell.name}: {path} holds no whole .subckt {cell.name}")
+    ports = tuple(word for word in found[1].split() if "=" not in word)
+    if sorted(ports) != sorted(cell.ports):
+        raise CharError(f"{cell.name}: {path} has the ports {' '.join(ports)}, and the schematic {' '.join(cell.ports)}")
+    return ports
+
+
+def run_ngspice(text, folder, stem):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck, log = folder / f"{stem}.sp", folder / f"{stem}.log"
+    deck.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=NGSPICE_HANG)
+    except FileNotFoundError:
+        raise CharError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise CharError(f"ngspice ran past {NGSPICE_HANG} s on {deck}") from None
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    errors = [line for line in output.splitlines() if re.match(r"\s*error\b", line, re.I) and "measure" not in line.lower()]
+    if done.returncode or errors or not re.search(r"^(DONE|TOOSLOW|NOEDGE)\b", done.stdout, re.M):
+        first = (errors or output.strip().splitlines()[-3:] or ["no output"])[:3]
+        raise CharError(f"ngspice failed on {deck} (exit {done.returncode}): {' | '.join(first)}")
+    return done.stdout
+
+
+def fields(line):
+    return {key: float(value) for key, value in re.findall(r"(\w+)=(\S+)", line)}
+
+
+def figure(values, key, what):
+    value = values.get(key)
+    if value is None or not math.isfinite(value) or value <= decks.SENTINEL / 10:
+        raise CharError(f"{what}: the measurement {key} did not trigger")
+    return value
+
+
+# Tables
+
+def edges(task):
+    """(edge, output rises) for the edges a (input rises) and b (input falls)."""
+    rises = task.arc.sense == "positive_unate"
+    return (("a", rises), ("b", not rises))
+
+
+def table(task, folder):
+    cell, corner, arc = task.cell, task.corner, task.arc
+    text = decks.table_deck(cell.name, arc, corner, task.netlist, task.ports, cell.outputs)
+    output = run_ngspice(text, folder, task.name)
+    what = f"{cell.name} {arc.pin} to {arc.output} at {corner.name}"
+    if found := re.search(r"^NOEDGE (\S+)", output, re.M):
+        raise CharError(f"{what}: a slew measurement of the load search did not trigger at {float(found[1]) * 1e15:.4g} fF")
+    if found := re.search(r"^TOOSLOW (\S+)", output, re.M):
+        raise CharError(f"{what}: the output slew is {float(found[1]) * 1e9:.4g} ns at the lightest load, {decks.LIGHTEST * 1e15:g} fF, "
+                        f"past {decks.TARGET_SLEW * 1e9:g} ns")
+    search = re.search(r"^LOADSEARCH (.*)$", output, re.M)
+    if not search:
+        raise CharError(f"{what}: the load search printed nothing")
+    search = fields(search[1])
+    heavy = figure(search, "s_heavy", what)
+    if abs(heavy - decks.TARGET_SLEW) > 0.03 * decks.TARGET_SLEW:
+        raise CharError(f"{what}: the load search ended at {heavy * 1e9:.4g} ns of output slew, not {decks.TARGET_SLEW * 1e9:g} ns")
+
+    points = {}
+    for line in re.findall(r"^RESULT (\d) (\d) (.*)$", output, re.M):
+        points[int(line[0]), int(line[1])] = fields(line[2])
+    if sorted(points) != list(itertools.product(range(7), range(7))):
+        raise CharError(f"{what}: {len(points)} of the 49 table points were printed")
+
+    vdd = corner.vdd
+    slews = [points[i, 0]["slew"] for i in range(7)]
+    loads = [points[0, j]["load"] for j in range(7)]
+    tables = {name: [[0.0] * 7 for _ in range(7)] for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+    for (i, j), values in points.items():
+        where = f"{what}, slew {values['slew'] * 1e9:.4g} ns, load {values['load'] * 1e15:.4g} fF"
+        for edge, rises in edges(task):
+            delay = figure(values, f"d_{edge}", where)
+            slew = figure(values, f"s_{edge}", where)
+            if slew <= 0:
+                raise CharError(f"{where}: output slew {slew:g} s")
+            settled = figure(values, f"vend_{edge}", where)
+            if abs(settled - (vdd if rises else 0.0)) > 0.02 * vdd:
+                raise CharError(f"{where}: {arc.output} stands at {settled:.4g} V at the end of its window, short of its rail")
+            span = values["t1end"] - values["t1"] if edge == "a" else values["tstop"] - values["t2"]
+            charge = -figure(values, f"qpwr_{edge}", where) + figure(values, f"qgnd_{edge}", where)
+            standing = vdd * (-figure(values, f"ipwr_{edge}", where) + figure(values, f"ignd_{edge}", where)) / 2
+            energy = vdd * charge / 2 - standing * span - 0.5 * values["load"] * vdd ** 2
+            way = "rise" if rises else "fall"
+            tables[f"cell_{way}"][i][j] = delay * 1e9
+            tables[f"{way}_transition"][i][j] = slew * 1e9
+            tables[f"{way}_power"][i][j] = energy * 1e12
+
+    first = points[0, 0]
+    capacitance = {f"{'rise' if edge == 'a' else 'fall'}_capacitance": abs(figure(first, f"qin_{edge}", what)) / vdd * 1e12 for edge in "ab"}
+    return {"pin": arc.pin, "output": arc.output, "sense": arc.sense, "side": dict(arc.side),
+            "slews": [slew * 1e9 for slew in slews], "loads": [load * 1e12 for load in loads],
+            "tables": tables, "capacitance": capacitance}
+
+
+# Static states
+
+def states(cell):
+    return list(itertools.product((0, 1), repeat=len(cell.inputs)))
+
+
+def when(cell, state):
+    return "&".join(pin if level else f"!{pin}" for pin, level in zip(cell.inputs, state))
+
+
+def static(task, folder):
+    cell, corner = task.cell, task.corner
+    every = states(cell)
+    text = decks.static_deck(cell.name, corner, task.netlist, task.ports, cell.inputs, cell.outputs, every)
+    output = run_ngspice(text, folder, task.name)
+    found = {int(index): fields(rest) for index, rest in re.findall(r"^STATE (\d+) (.*)$", output, re.M)}
+    if sorted(found) != list(range(len(every))):
+        raise CharError(f"{cell.name} at {corner.name}: {len(found)} of {len(every)} states were printed")
+    functions, leakage = dict(cell.functions), []
+    for index, state in enumerate(every):
+        values, levels = found[index], dict(zip(cell.inputs, state))
+        what = f"{cell.name} at {corner.name}, {when(cell, state) or 'its only state'}"
+        for pin in cell.outputs:
+            wanted = logic.evaluate(functions[pin], levels)
+            volts = figure(values, pin, what)
+            if abs(volts - wanted * corner.vdd) > 0.1 * corner.vdd:
+                raise CharError(f"{what}: {pin} is at {volts:.4g} V, where {pin} = {functions[pin]} gives {wanted}")
+        leakage.append({"when": when(cell, state), "value": figure(values, "power", what) * 1e9})
+    return {"leakage": leakage}
+
+
+# One corner
+
+def tasks_of(cell, corner, netlist):
+    ports = netlist_ports(netlist, cell)
+    missing = [pin for pin in cell.outputs if pin not in dict(cell.functions)]
+    if missing:
+        raise CharError(f"{cell.name}: no function for {' '.join(missing)}")
+    found = [Task(cell, corner, Path(netlist).resolve(), ports)]
+    found += [Task(cell, corner, Path(netlist).resolve(), ports, arc) for arc in logic.arcs(cell.inputs, cell.functions)]
+    return found
+
+
+def characterise(cells, corners, netlists, work, jobs):
+    """{corner name: {cell: its figures}}. Cells with no signal pin are left out; any fault raises CharError."""
+    tasks = [task for corner in corners for cell in cells if cell.inputs or cell.outputs
+             for task in tasks_of(cell, corner, netlists[cell.name])]
+    results = {corner.name: {cell.name: {"arcs": [], "pins": {}} for cell in cells if cell.inputs or cell.outputs} for corner in corners}
+
+    def one(task):
+        folder = Path(work) / task.corner.name / task.cell.name
+        return task, (table(task, folder) if task.arc else static(task, folder))
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        for task, found in pool.map(one, tasks):
+            entry = results[task.corner.name][task.cell.name]
+            if task.arc:
+                entry["arcs"].append(found)
+                entry["pins"].setdefault(found["pin"], found["capacitance"])
+            else:
+                entry.update(found)
+    for corner, cell in itertools.product(corners, cells):
+        lacking = [pin for pin in cell.inputs if pin not in results[corner.name].get(cell.name, {}).get("pins", {})]
+        if lacking:
+            raise CharError(f"{cell.name}: no arc from {' '.join(lacking)}, so no capacitance was measured")
+    return results

@@ -1,0 +1,148 @@
+"""Liberty text of the fo16 cells at one corner, in the style of the kit's hd library."""
+
+import re
+
+THRESHOLDS = {"input_threshold_pct": 50, "output_threshold_pct": 50, "slew_lower_threshold_pct": 20, "slew_upper_threshold_pct": 80}
+MAX_TRANSITION = 1.5
+BIAS = {"VPWR": "VPB", "VGND": "VNB"}
+
+
+def number(value):
+    return f"{value:.10f}" if abs(value) >= 1e-4 or value == 0 else f"{value:.6e}"
+
+
+def row(values):
+    return '"' + ", ".join(number(value) for value in values) + '"'
+
+
+def lef_areas(text):
+    """{macro: SIZE width times height} of a LEF."""
+    found = {}
+    for name, body in re.findall(r"^MACRO (\S+)\n(.*?)^END \1$", text, re.M | re.S):
+        size = re.search(r"^\s*SIZE ([\d.]+) BY ([\d.]+) ;", body, re.M)
+        if not size:
+            raise ValueError(f"MACRO {name} has no SIZE")
+        found[name] = float(size[1]) * float(size[2])
+    return found
+
+
+def header(library, corner):
+    lines = [
+        f"/* {library}, written by fo16/char from ngspice runs on the extracted netlists; do not edit */",
+        f'library ("{library}") {{',
+        '    technology ("cmos");',
+        '    delay_model : "table_lookup";',
+        '    bus_naming_style : "%s[%d]";',
+        '    time_unit : "1ns";',
+        '    voltage_unit : "1V";',
+        '    current_unit : "1mA";',
+        '    leakage_power_unit : "1nW";',
+        '    pulling_resistance_unit : "1kohm";',
+        '    capacitive_load_unit (1.0, "pf");',
+        "    default_cell_leakage_power : 0.0;",
+        "    default_fanout_load : 1.0;",
+        "    default_inout_pin_cap : 0.0;",
+        "    default_input_pin_cap : 0.0;",
+        "    default_output_pin_cap : 0.0;",
+        f"    default_max_transition : {MAX_TRANSITION};",
+        f'    default_operating_conditions : "{corner.name}";',
+        f'    operating_conditions ("{corner.name}") {{',
+        f"        voltage : {corner.vdd};",
+        "        process : 1.0;",
+        f"        temperature : {corner.temp};",
+        '        tree_type : "balanced_tree";',
+        "    }",
+        "    nom_process : 1.0;",
+        f"    nom_temperature : {corner.temp};",
+        f"    nom_voltage : {corner.vdd};",
+        f'    voltage_map ("VPWR", {corner.vdd});',
+        f'    voltage_map ("VPB", {corner.vdd});',
+        '    voltage_map ("VGND", 0.0);',
+        '    voltage_map ("VNB", 0.0);',
+        "    slew_derate_from_library : 1.0;",
+    ]
+    for key, value in THRESHOLDS.items():
+        lines += [f"    {key}_rise : {value}.0;", f"    {key}_fall : {value}.0;"]
+    lines += [
+        '    lu_table_template ("delay_7x7") {',
+        '        variable_1 : "input_net_transition";',
+        '        variable_2 : "total_output_net_capacitance";',
+        '        index_1 ("1, 2, 3, 4, 5, 6, 7");',
+        '        index_2 ("1, 2, 3, 4, 5, 6, 7");',
+        "    }",
+        '    power_lut_template ("energy_7x7") {',
+        '        variable_1 : "input_transition_time";',
+        '        variable_2 : "total_output_net_capacitance";',
+        '        index_1 ("1, 2, 3, 4, 5, 6, 7");',
+        '        index_2 ("1, 2, 3, 4, 5, 6, 7");',
+        "    }",
+    ]
+    return lines
+
+
+def table(name, template, arc, values):
+    lines = [f'                {name} ("{template}") {{', f"                    index_1 ({row(arc['slews'])});",
+             f"                    index_2 ({row(arc['loads'])});", "                    values ( \\"]
+    ends = [", \\"] * (len(values) - 1) + [" );"]
+    lines += [f"                        {row(line)}{end}" for line, end in zip(values, ends)]
+    return lines + ["                }"]
+
+
+def pg_pins(ports):
+    lines = []
+    for port in sorted(port for port in ports if port in ("VPWR", "VGND", "VPB", "VNB")):
+        lines.append(f'        pg_pin ("{port}") {{')
+        if port in BIAS:
+            lines.append(f'            pg_type : "primary_{"power" if port == "VPWR" else "ground"}";')
+            if BIAS[port] in ports:
+                lines.append(f'            related_bias_pin : "{BIAS[port]}";')
+        else:
+            lines += [f'            pg_type : "{"nwell" if port == "VPB" else "pwell"}";', '            physical_connection : "device_layer";']
+        lines += [f'            voltage_name : "{port}";', "        }"]
+    return lines
+
+
+def cell_text(cell, area, figures):
+    lines = [f'    cell ("{cell.name}") {{', f"        area : {area:.6f};"]
+    if figures:
+        leakage = figures["leakage"]
+        lines.append(f"        cell_leakage_power : {number(sum(entry['value'] for entry in leakage) / len(leakage))};")
+        for entry in leakage if cell.inputs else []:
+            lines += ["        leakage_power () {", f'            when : "{entry["when"]}";', f"            value : {number(entry['value'])};", "        }"]
+    lines += pg_pins(cell.ports)
+    functions = dict(cell.functions)
+    for pin in cell.inputs:
+        caps = figures["pins"][pin]
+        lines += [f'        pin ("{pin}") {{', '            direction : "input";',
+                  f"            capacitance : {number((caps['rise_capacitance'] + caps['fall_capacitance']) / 2)};",
+                  f"            rise_capacitance : {number(caps['rise_capacitance'])};",
+                  f"            fall_capacitance : {number(caps['fall_capacitance'])};",
+                  f"            max_transition : {MAX_TRANSITION};",
+                  '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";', "        }"]
+    for pin in cell.outputs:
+        arcs = [arc for arc in figures["arcs"] if arc["output"] == pin]
+        lines += [f'        pin ("{pin}") {{', '            direction : "output";', f'            function : "{functions[pin]}";',
+                  '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
+        if arcs:
+            lines += [f"            max_capacitance : {number(min(arc['loads'][-1] for arc in arcs))};", f"            max_transition : {MAX_TRANSITION};",
+                      '            power_down_function : "(!VPWR + VGND)";']
+        for arc in arcs:
+            tables = arc["tables"]
+            lines += ["            internal_power () {", f'                related_pin : "{arc["pin"]}";']
+            lines += table("rise_power", "energy_7x7", arc, tables["rise_power"]) + table("fall_power", "energy_7x7", arc, tables["fall_power"])
+            lines += ["            }", "            timing () {", f'                related_pin : "{arc["pin"]}";',
+                      f'                timing_sense : "{arc["sense"]}";', '                timing_type : "combinational";']
+            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                lines += table(name, "delay_7x7", arc, tables[name])
+            lines.append("            }")
+        lines.append("        }")
+    return lines + ["    }"]
+
+
+def text(library, corner, cells, areas, results):
+    lines = header(library, corner)
+    for cell in cells:
+        if cell.name not in areas:
+            raise ValueError(f"the LEF has no MACRO {cell.name}, so its area is unknown")
+        lines += [""] + cell_text(cell, areas[cell.name], results.get(cell.name))
+    return "\n".join(lines + ["}", ""])

@@ -1,0 +1,55 @@
+// fo16_inv_4, written by fo16/char/verilog.py from fo16__tt_025C_1v80.lib; do not edit
+`timescale 1ns / 1ps
+`celldefine
+module fo16_inv_4 (A, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND, VNB, VPB, VPWR;
+`endif
+
+    assign Y = ~A;
+
+    specify
+        (A => Y) = (0.083, 0.056);
+    endspecify
+endmodule
+`endcelldefine
+
+// fo16_tie_1, written by fo16/char/verilog.py from fo16__tt_025C_1v80.lib; do not edit
+`timescale 1ns / 1ps
+`celldefine
+module fo16_tie_1 (HI, LO
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output HI;
+    output LO;
+`ifdef USE_POWER_PINS
+    inout VGND, VNB, VPB, VPWR;
+`endif
+
+    assign HI = 1'b1;
+
+    assign LO = 1'b0;
+endmodule
+`endcelldefine
+
+// fo16_tap_1, written by fo16/char/verilog.py from fo16__tt_025C_1v80.lib; do not edit
+`timescale 1ns / 1ps
+`celldefine
+module fo16_tap_1 (
+`ifdef USE_POWER_PINS
+    VGND, VPWR
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout VGND, VPWR;
+`endif
+endmodule
+`endcelldefine

@@ -25,12 +25,16 @@ The project also needs `signoff`, the sign-off command installed on the machine.
 | `make cdl` | `fo16/schematics` (Hdl21) | `build/fo16/cdl/CELL.cdl`, `fo16.cdl`, `build/fo16/spice/` |
 | `make lef`, `make mag` | Magic `lef write -toplayer` (`fo16/abstract/views.tcl`) | `build/fo16/lef/CELL.lef`, `fo16.lef`, `fo16site.lef`, `build/fo16/mag/` |
 | `make maglef` | Magic `lef read` | `build/fo16/maglef/` |
-| `make verilog` | copies `fo16/verilog` | `build/fo16/verilog/` |
 | `make extract` | `signoff extract` | `build/extracted/CELL.spice` |
+| `make lib` | `python -m fo16.char` (ngspice) | `build/fo16/lib/fo16__tt_025C_1v80.lib`, `fo16__ss_100C_1v60.lib` |
+| `make verilog` | `python -m fo16.char.verilog`, from the tt Liberty | `build/fo16/verilog/` |
+| `make views` | copies the built views | `lef/`, `lib/`, `verilog/`, `cdl/` |
 | `make signoff` | `signoff run signoff/fo16.toml` | `build/signoff/fo16/report.json` |
 | `make pytest` | pytest | |
 
-`make extract` and `make signoff` judge what is already built, so they follow `make`. `CELL=fo16_inv_4` limits a build step to one cell. The library files (`fo16.gds`, `fo16.lef`, `fo16.cdl`, `fo16.v`) are written only when every cell is built.
+`make signoff` judges what is already built, so it follows `make`. `JOBS=N` sets how many ngspice runs go side by side (2 by default). `CELL=fo16_inv_4` limits the layout, schematic and abstract steps to one cell. The library files (`fo16.gds`, `fo16.lef`, `fo16.cdl`) are written only when every cell is built.
+
+The LEF, Liberty, Verilog and CDL views are also committed in `lef/`, `lib/`, `verilog/` and `cdl/`, each with a first line that names its generator. signoff's rebuilt check holds them equal to the ones just built, so after a change that moves them, run `make` and `make views` and commit the result.
 
 The schematics in `fo16/schematics/cells.py` are turned into Hdl21 modules on the sky130-hdl21 transistors, which are subcircuit calls to `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`. The netlist is written from the elaborated module, because Hdl21 7.0.0 writes no CDL and its SPICE gives W and L with unit suffixes and every model parameter. CI runs the Hdl21 netlister, and each netlist's first line says so. `make NETLISTER=plain` runs the plain Python netlister instead, which writes the same CDL from the same descriptions without the venv.
 
@@ -44,11 +48,14 @@ The schematics in `fo16/schematics/cells.py` are turned into Hdl21 modules on th
 
 The areas are the lvs figures of `signoff run signoff/fo16.toml` in CI. fo16_inv_4 has two fingers on each side, 1.30 um n and 2.00 um p, so its total widths equal the kit's inv_4. fo16_tie_1 is a cross-coupled pair: HI drives the nfet's gate and LO the pfet's, so no gate is tied to a rail. fo16_tap_1 has no logic and is judged by the rails bench (`benches/rails.sp`), which holds its supply current to 1 nA at each corner. Magic extracts no well junction in a tap cell, so the bench sees a rail short or a stray device but nothing of the wells' own leakage.
 
-The rest of the library, its Liberty and Verilog timing, the routed bank and foqa itself are not built yet. `signoff/pending` lists each of them.
+At tt, 0.1 ns input slew and 20 fF, fo16_inv_4 has a delay of 75.4 ps rising and 51.9 ps falling, against 96.4 and 56.6 ps for the kit's inv_4, whose pfets are high-Vt. Its rise plus fall energy there is 16.6 fJ, against 17.0 fJ for the kit's cell. Both sides are read from the tt Liberty files, ours as committed in `lib/`, with bilinear interpolation.
+
+The rest of the library, the routed bank and foqa itself are not built yet. `signoff/pending` lists each of them.
 
 ## Documents
 
 - `doc/sticks.md`: the stick format and what the generator draws.
+- `doc/characterisation.md`: how the Liberty tables are measured, and the characteriser's tests.
 - `doc/design_review.rst`: the findings of the plan's review and of the sign-off runs, with their fixes and tests.
 - `doc/foqa.md`: rules that foqa must follow when it is built.
 - `fo16/row.toml` and `fo16/rules.toml`: the row description, and the kit's minimum spacings beside the library's relaxed ones.

@@ -1,0 +1,57 @@
+# Characterisation
+
+fo16's Liberty comes from our own ngspice runs on the netlists that `signoff extract` writes (`build/extracted/CELL.spice`), with the kit's combined models (`.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` and the corner). signoff simulates the same netlists again in its arcs check, so the tables are only as good as their agreement there: within 5% or 2 ps for delay and slew.
+
+```
+make lib        # build/fo16/lib/fo16__tt_025C_1v80.lib and fo16__ss_100C_1v60.lib
+make verilog    # build/fo16/verilog/CELL.v and fo16.v, from the tt Liberty
+make views      # copies lef/, lib/, verilog/ and cdl/ into the committed folders
+```
+
+The characteriser is `fo16/char` (`python -m fo16.char --corner tt_025C_1v80 --corner ss_100C_1v60 --jobs 2`). A corner is named as the kit names its Liberty files, and the name gives the process, temperature and supply. Each cell's ports, directions and Liberty functions come from `fo16/schematics/cells.py`.
+
+## Conventions
+
+The units and thresholds are those of the kit's hd library.
+
+| item | value |
+|---|---|
+| units | 1 ns, 1 pF, 1 V, 1 nW leakage, internal energy in pJ |
+| delay | 50% of the supply, input to output |
+| slew | 20% to 80%, slew_derate_from_library 1.0 |
+| input | a straight ramp whose 20% to 80% time is the slew |
+| slews | 7, geometric from 0.01 to 1.5 ns |
+| loads | 7, geometric from 0.5 fF to the load at which the slower output edge reaches 1.5 ns of slew at 0.01 ns input slew |
+| pin capacitance | charge over swing at 0.01 ns and 0.5 fF, per input edge; `capacitance` is their mean |
+| internal energy | per output edge, the mean of the energy from VPWR and the supply times the charge into VGND, less the standing power over the window and half the load's CV2 |
+| leakage | DC operating point of each input state at gmin 1e-15, all sources; `cell_leakage_power` is their mean |
+
+The energy definition splits each cycle's short-circuit and internal charge evenly between the two edges. The kit's hd tables split it another way (their fall_power goes negative at heavy loads), so compare the sum of rise_power and fall_power, which is the same in both.
+
+## Runs
+
+There is one ngspice process per table (an arc at a corner), because loading the kit's models takes about 8 s. Inside it, a `.control` loop steps the slew and load with `alter`. Each transient runs one input rise and one fall, so a process gives both edges of the arc. Each ngspice run has `set num_threads=1`, and `--jobs` runs them side by side. A static run per cell and corner gives the leakage and checks that every output sits within 10% of the rail that its function gives.
+
+The load axis is found first, in the same process. Two probes at 0.5 fF and 50 fF, then up to three secant steps, find the load at which the slower edge's slew is 1.5 ns. It is rounded to three digits and must give a slew within 3% of 1.5 ns. A cell whose output slew passes 1.5 ns already at 0.5 fF gets no table.
+
+The time step is at most 10 ps, and less for light loads and fast inputs (a tenth of the predicted output slew, an eighth of the input ramp, down to 1 ps). A plain 10 ps step put signoff's fast-edge slews 1.6 ps off, close to the 2 ps allowed. Each edge has a window of seven times its predicted slew after the ramp, so that it settles, and the output must end within 2% of its rail. A window ends 20 ps before the next edge, whose first currents would spill into it.
+
+## Failures
+
+A run that can't give a figure stops the whole characterisation, and no Liberty file is left behind, old or new. This covers a missing or garbled extracted netlist, a netlist whose ports differ from the schematic's, an ngspice error, a measurement that does not trigger, an output that does not settle or sits at the wrong level, and a load search that ends away from 1.5 ns.
+
+## Tests
+
+`tests/test_char.py` runs the characteriser on ideal cells in `tests/cases/char/`, each checked against a hand calculation:
+
+| case | figure | expected |
+|---|---|---|
+| switch stage, 20 kohm up and 10 kohm down, and the reverse, 10 fF of its own | delay and slew at 0.01 ns, every load, each edge | 0.693 RC and 1.386 RC with that edge's R |
+| the same | last load | the slower edge's slew is 1.5 ns, the faster's 0.75 ns, in both orders |
+| 5 fF on the input | pin capacitance | 5 fF |
+| 10 fF on the output | rise plus fall energy | C V2 = 32.4 fJ at tt |
+| 1 Mohm across the rails | leakage in each state | V2 / R = 3240 nW |
+| pull-ups of 110 and 100 kohm | lightest load | no table, and a table |
+| a low level of 0.111 and 0.087 of the supply | static levels | refused, and accepted |
+
+The Verilog writer (`python -m fo16.char.verilog`) reads the Liberty file back. Each module holds the cell's function as an `assign`, and a `specify` path per arc with cell_rise and cell_fall at the tables' middle index.
