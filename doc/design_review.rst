@@ -34,7 +34,7 @@ Findings of the review of the plan
      - signoff re-simulates neither the Z capacitance, three_state_disable nor the high-impedance leakage, and a Z capacitance measured with TE_B low reads about twice the driver-off value.
      - major
      - Tri-state conventions: Z with TE_B high, disable timed to the driver's current falling below 10% of its on value, leakage with Z at each rail.
-     - Not built yet (step 3, fo16_ebufn_8): a second bench re-measures one point of each against the Liberty, and a TE_B-low case must fail.
+     - ``fo16/bench/tristate.py`` measures one point of each figure again by other means and sets it beside the tt Liberty file, in ``tests/test_tristate.py`` on every CI run. The same test measures Z with TE_B low and must report a mismatch, so a swapped sense of TE_B shows. Disable is timed with Z held at mid-supply, so that Z's own charging current stays out of the driver's (Characterisation, section Three-state outputs).
    * - 5
      - A limits file with only the ff corner is refused, and rows limited to tt and ss never judge ff, where a trial Schmitt reached VT+ = 1.303 V.
      - major
@@ -64,7 +64,7 @@ Findings of the review of the plan
      - Every fault rebuilt the whole library, about 13 minutes of 8-core work each.
      - major
      - Each fault's build remakes only its own view for its own cell. ``make gds``, ``cdl``, ``lef`` and ``maglef`` take ``CELL=NAME`` and then leave the library files alone.
-     - signoff's faults check, once the faults land (steps 3, 6 and 7).
+     - lvs_ebufn_swap's build is ``make cdl CELL=fo16_ebufn_8``, a few seconds, and signoff's faults check must see lvs fail on it on every CI run. ``tests/test_faults.py`` checks that the patch still applies to a copy. The foqa faults come in steps 6 and 7.
    * - 11
      - One ngspice process per point spends the whole CI budget on model loading, and a 50 ps time step moves delays by up to 5.8 ps.
      - major

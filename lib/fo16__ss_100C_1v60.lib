@@ -182,6 +182,377 @@ library ("fo16__ss_100C_1v60") {
         }
     }
 
+    cell ("fo16_buf_8") {
+        area : 15.014400;
+        cell_leakage_power : 7.8688500000;
+        leakage_power () {
+            when : "!A";
+            value : 12.5615000000;
+        }
+        leakage_power () {
+            when : "A";
+            value : 3.1762000000;
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.0047715969;
+            rise_capacitance : 0.0047788875;
+            fall_capacitance : 0.0047643063;
+            max_transition : 1.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("X") {
+            direction : "output";
+            function : "A";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_capacitance : 1.1700000000;
+            max_transition : 1.5;
+            power_down_function : "(!VPWR + VGND)";
+            internal_power () {
+                related_pin : "A";
+                rise_power ("energy_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0018220000, 0.0066380000, 0.0241900000, 0.0881300000, 0.3211000000, 1.1700000000");
+                    values ( \
+                        "0.0426019253, 0.0426977273, 0.0430346625, 0.0442456739, 0.0462715806, 0.0476914724, 0.0481957926", \
+                        "0.0424522315, 0.0425322479, 0.0428776872, 0.0445728098, 0.0465727571, 0.0474702402, 0.0480327313", \
+                        "0.0421618495, 0.0422607607, 0.0425957776, 0.0438669049, 0.0445890508, 0.0468172100, 0.0477478323", \
+                        "0.0418379272, 0.0419090178, 0.0421694574, 0.0431287686, 0.0448327611, 0.0465354156, 0.0472396718", \
+                        "0.0420695283, 0.0420764511, 0.0421407155, 0.0425469591, 0.0438212106, 0.0456705948, 0.0467934818", \
+                        "0.0437672120, 0.0436933347, 0.0435307990, 0.0434204301, 0.0439710262, 0.0454941581, 0.0469113058", \
+                        "0.0491863444, 0.0489635872, 0.0484381714, 0.0476306610, 0.0471113555, 0.0477660133, 0.0491626612" );
+                }
+                fall_power ("energy_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0018220000, 0.0066380000, 0.0241900000, 0.0881300000, 0.3211000000, 1.1700000000");
+                    values ( \
+                        "0.0404805260, 0.0405407368, 0.0409615706, 0.0424452234, 0.0447695743, 0.0462910181, 0.0468046574", \
+                        "0.0402858359, 0.0403616413, 0.0407577371, 0.0417683659, 0.0466054327, 0.0463194665, 0.0465931812", \
+                        "0.0399967098, 0.0400888183, 0.0404463765, 0.0408824327, 0.0504132096, 0.0454465912, 0.0461079731", \
+                        "0.0397044931, 0.0397648259, 0.0400866377, 0.0413399937, 0.0436102950, 0.0451878529, 0.0463842024", \
+                        "0.0398743680, 0.0398677417, 0.0399764900, 0.0407370746, 0.0429484504, 0.0452565941, 0.0457623663", \
+                        "0.0425408458, 0.0423468589, 0.0419496835, 0.0418573357, 0.0431129235, 0.0452288863, 0.0466453457", \
+                        "0.0501714899, 0.0497144625, 0.0485392078, 0.0469488984, 0.0467991106, 0.0483939555, 0.0500496451" );
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_rise ("delay_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0018220000, 0.0066380000, 0.0241900000, 0.0881300000, 0.3211000000, 1.1700000000");
+                    values ( \
+                        "0.0849067000, 0.0871847000, 0.0943685000, 0.1146550000, 0.1740420000, 0.3780260000, 1.1174100000", \
+                        "0.0902040000, 0.0924823000, 0.0996656000, 0.1199530000, 0.1793030000, 0.3832880000, 1.1226600000", \
+                        "0.1025840000, 0.1048620000, 0.1120430000, 0.1323290000, 0.1916300000, 0.3956150000, 1.1349900000", \
+                        "0.1316760000, 0.1339400000, 0.1410770000, 0.1612500000, 0.2205290000, 0.4246150000, 1.1641200000", \
+                        "0.1889110000, 0.1916040000, 0.1997860000, 0.2213930000, 0.2811350000, 0.4851520000, 1.2248300000", \
+                        "0.2720900000, 0.2757080000, 0.2866930000, 0.3137370000, 0.3775150000, 0.5816800000, 1.3210700000", \
+                        "0.3873810000, 0.3920590000, 0.4066620000, 0.4432890000, 0.5187440000, 0.7241620000, 1.4633000000" );
+                }
+                cell_fall ("delay_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0018220000, 0.0066380000, 0.0241900000, 0.0881300000, 0.3211000000, 1.1700000000");
+                    values ( \
+                        "0.1171530000, 0.1195400000, 0.1270160000, 0.1469410000, 0.1952870000, 0.3307310000, 0.8015530000", \
+                        "0.1221410000, 0.1245260000, 0.1320000000, 0.1519240000, 0.2002310000, 0.3356770000, 0.8064950000", \
+                        "0.1340830000, 0.1364660000, 0.1439320000, 0.1638560000, 0.2120770000, 0.3475270000, 0.8183440000", \
+                        "0.1627670000, 0.1651430000, 0.1725860000, 0.1924340000, 0.2407440000, 0.3762740000, 0.8471410000", \
+                        "0.2282400000, 0.2307170000, 0.2384310000, 0.2586090000, 0.3072480000, 0.4430590000, 0.9140450000", \
+                        "0.3311110000, 0.3342960000, 0.3441280000, 0.3692210000, 0.4247770000, 0.5649530000, 1.0356200000", \
+                        "0.4676390000, 0.4717140000, 0.4845300000, 0.5175340000, 0.5872190000, 0.7390330000, 1.2118000000" );
+                }
+                rise_transition ("delay_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0018220000, 0.0066380000, 0.0241900000, 0.0881300000, 0.3211000000, 1.1700000000");
+                    values ( \
+                        "0.0218068000, 0.0235284000, 0.0293855000, 0.0496443000, 0.1268630000, 0.4224130000, 1.5048300000", \
+                        "0.0218225000, 0.0235297000, 0.0293786000, 0.0496901000, 0.1268810000, 0.4224190000, 1.5048300000", \
+                        "0.0218160000, 0.0235249000, 0.0293843000, 0.0497030000, 0.1270510000, 0.4224290000, 1.5048300000", \
+                        "0.0219031000, 0.0236314000, 0.0295055000, 0.0498070000, 0.1270760000, 0.4224160000, 1.5048200000", \
+                        "0.0279620000, 0.0296134000, 0.0350261000, 0.0536073000, 0.1281530000, 0.4224570000, 1.5048400000", \
+                        "0.0399544000, 0.0420979000, 0.0485351000, 0.0662425000, 0.1342580000, 0.4233320000, 1.5048400000", \
+                        "0.0578240000, 0.0607761000, 0.0697539000, 0.0912496000, 0.1509950000, 0.4265280000, 1.5056700000" );
+                }
+                fall_transition ("delay_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0018220000, 0.0066380000, 0.0241900000, 0.0881300000, 0.3211000000, 1.1700000000");
+                    values ( \
+                        "0.0230222000, 0.0245735000, 0.0295210000, 0.0439781000, 0.0881561000, 0.2495810000, 0.8657070000", \
+                        "0.0230254000, 0.0245741000, 0.0295218000, 0.0440055000, 0.0882252000, 0.2495900000, 0.8657090000", \
+                        "0.0230219000, 0.0245738000, 0.0295240000, 0.0440544000, 0.0885531000, 0.2496070000, 0.8657270000", \
+                        "0.0230264000, 0.0245839000, 0.0295538000, 0.0441325000, 0.0885470000, 0.2496450000, 0.8657320000", \
+                        "0.0256215000, 0.0271051000, 0.0318221000, 0.0457330000, 0.0892795000, 0.2498260000, 0.8657340000", \
+                        "0.0380590000, 0.0397738000, 0.0451497000, 0.0596837000, 0.1009480000, 0.2542230000, 0.8657890000", \
+                        "0.0588769000, 0.0609342000, 0.0675236000, 0.0851020000, 0.1268370000, 0.2693720000, 0.8691570000" );
+                }
+            }
+        }
+    }
+
+    cell ("fo16_ebufn_8") {
+        area : 30.028800;
+        cell_leakage_power : 9.1636425000;
+        leakage_power () {
+            when : "!A&!TE_B";
+            value : 6.3024800000;
+        }
+        leakage_power () {
+            when : "!A&TE_B";
+            value : 11.2771000000;
+        }
+        leakage_power () {
+            when : "A&!TE_B";
+            value : 9.4345600000;
+        }
+        leakage_power () {
+            when : "A&TE_B";
+            value : 9.6404300000;
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.0087654688;
+            rise_capacitance : 0.0087946250;
+            fall_capacitance : 0.0087363125;
+            max_transition : 1.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("TE_B") {
+            direction : "input";
+            capacitance : 0.0080636250;
+            rise_capacitance : 0.0080233125;
+            fall_capacitance : 0.0081039375;
+            max_transition : 1.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("Z") {
+            direction : "output";
+            function : "A";
+            three_state : "TE_B";
+            capacitance : 0.0034497906;
+            rise_capacitance : 0.0034486250;
+            fall_capacitance : 0.0034509562;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_capacitance : 0.5840000000;
+            max_transition : 1.5;
+            power_down_function : "(!VPWR + VGND)";
+            internal_power () {
+                related_pin : "A";
+                rise_power ("energy_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0016230000, 0.0052660000, 0.0170900000, 0.0554500000, 0.1800000000, 0.5840000000");
+                    values ( \
+                        "0.0340502173, 0.0342267247, 0.0346320349, 0.0350995667, 0.0357303765, 0.0357739602, 0.0357794003", \
+                        "0.0336251325, 0.0337974200, 0.0342190452, 0.0346293358, 0.0352669238, 0.0354251012, 0.0353216224", \
+                        "0.0328117140, 0.0329692791, 0.0333318263, 0.0338724498, 0.0343818529, 0.0333548804, 0.0351854625", \
+                        "0.0316598949, 0.0317975444, 0.0321158756, 0.0326118755, 0.0333743341, 0.0337716890, 0.0338522187", \
+                        "0.0310002698, 0.0311152032, 0.0313849972, 0.0318869588, 0.0325525164, 0.0330962368, 0.0333064501", \
+                        "0.0318109810, 0.0318975125, 0.0321110596, 0.0325310067, 0.0331781847, 0.0338109505, 0.0341900957", \
+                        "0.0369253501, 0.0369816416, 0.0371291103, 0.0374501506, 0.0379987704, 0.0386753972, 0.0392104202" );
+                }
+                fall_power ("energy_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0016230000, 0.0052660000, 0.0170900000, 0.0554500000, 0.1800000000, 0.5840000000");
+                    values ( \
+                        "0.0291706317, 0.0295153963, 0.0300887248, 0.0313964823, 0.0320917669, 0.0325201194, 0.0326931043", \
+                        "0.0287484685, 0.0290480223, 0.0295713741, 0.0307824135, 0.0315355509, 0.0316973376, 0.0322095154", \
+                        "0.0283097251, 0.0285360393, 0.0291375807, 0.0309711862, 0.0309794017, 0.0312379768, 0.0316296034", \
+                        "0.0280369537, 0.0281796090, 0.0286043886, 0.0284534097, 0.0296878122, 0.0312874478, 0.0316824299", \
+                        "0.0287873509, 0.0288340877, 0.0290186102, 0.0295727973, 0.0305661608, 0.0314158970, 0.0318538121", \
+                        "0.0322036124, 0.0321124412, 0.0319974992, 0.0320979648, 0.0327516440, 0.0336263602, 0.0341928717", \
+                        "0.0410460677, 0.0408036414, 0.0403274927, 0.0398777729, 0.0399773145, 0.0406622965, 0.0413100848" );
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_rise ("delay_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0016230000, 0.0052660000, 0.0170900000, 0.0554500000, 0.1800000000, 0.5840000000");
+                    values ( \
+                        "0.0931941000, 0.0971763000, 0.1078540000, 0.1342540000, 0.2042790000, 0.4214780000, 1.1249100000", \
+                        "0.0978934000, 0.1018740000, 0.1125420000, 0.1389370000, 0.2089290000, 0.4261290000, 1.1295400000", \
+                        "0.1073590000, 0.1113200000, 0.1219350000, 0.1483510000, 0.2186550000, 0.4359340000, 1.1393400000", \
+                        "0.1283860000, 0.1323470000, 0.1429720000, 0.1694420000, 0.2398770000, 0.4573540000, 1.1608700000", \
+                        "0.1701610000, 0.1746020000, 0.1862720000, 0.2142280000, 0.2857280000, 0.5034360000, 1.2070900000", \
+                        "0.2363790000, 0.2420040000, 0.2563130000, 0.2882280000, 0.3629090000, 0.5819340000, 1.2857000000", \
+                        "0.3282920000, 0.3363480000, 0.3564050000, 0.3981100000, 0.4814360000, 0.7026840000, 1.4076900000" );
+                }
+                cell_fall ("delay_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0016230000, 0.0052660000, 0.0170900000, 0.0554500000, 0.1800000000, 0.5840000000");
+                    values ( \
+                        "0.0937006000, 0.0977109000, 0.1085280000, 0.1343480000, 0.1955900000, 0.3661030000, 0.9079160000", \
+                        "0.0965141000, 0.1005020000, 0.1112850000, 0.1370510000, 0.1982990000, 0.3688250000, 0.9106390000", \
+                        "0.1057120000, 0.1096590000, 0.1203510000, 0.1460630000, 0.2072740000, 0.3778310000, 0.9196600000", \
+                        "0.1304220000, 0.1342790000, 0.1447880000, 0.1703810000, 0.2318350000, 0.4025620000, 0.9444680000", \
+                        "0.1753280000, 0.1794900000, 0.1906950000, 0.2178530000, 0.2818020000, 0.4532710000, 0.9952620000", \
+                        "0.2355870000, 0.2405460000, 0.2537140000, 0.2837700000, 0.3509830000, 0.5276300000, 1.0706300000", \
+                        "0.3112490000, 0.3173200000, 0.3335570000, 0.3705550000, 0.4457320000, 0.6250600000, 1.1723400000" );
+                }
+                rise_transition ("delay_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0016230000, 0.0052660000, 0.0170900000, 0.0554500000, 0.1800000000, 0.5840000000");
+                    values ( \
+                        "0.0194317000, 0.0226853000, 0.0323148000, 0.0609159000, 0.1544380000, 0.4699500000, 1.5002100000", \
+                        "0.0194444000, 0.0226933000, 0.0323261000, 0.0610203000, 0.1544600000, 0.4699570000, 1.5002100000", \
+                        "0.0195268000, 0.0227964000, 0.0324478000, 0.0610811000, 0.1545680000, 0.4699820000, 1.5002000000", \
+                        "0.0199504000, 0.0232051000, 0.0328082000, 0.0612783000, 0.1545570000, 0.4699580000, 1.5002200000", \
+                        "0.0230833000, 0.0263941000, 0.0359930000, 0.0640102000, 0.1556630000, 0.4700160000, 1.5002200000", \
+                        "0.0308274000, 0.0342908000, 0.0439950000, 0.0710199000, 0.1595530000, 0.4710850000, 1.5002100000", \
+                        "0.0472822000, 0.0513482000, 0.0622328000, 0.0888875000, 0.1702510000, 0.4736890000, 1.5013100000" );
+                }
+                fall_transition ("delay_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0016230000, 0.0052660000, 0.0170900000, 0.0554500000, 0.1800000000, 0.5840000000");
+                    values ( \
+                        "0.0193420000, 0.0222098000, 0.0303559000, 0.0525766000, 0.1169100000, 0.3295140000, 1.0401400000", \
+                        "0.0193568000, 0.0222283000, 0.0303750000, 0.0526734000, 0.1169510000, 0.3295260000, 1.0401400000", \
+                        "0.0193804000, 0.0222590000, 0.0304260000, 0.0527541000, 0.1171210000, 0.3295870000, 1.0401600000", \
+                        "0.0195797000, 0.0224798000, 0.0306843000, 0.0529803000, 0.1172750000, 0.3295450000, 1.0401600000", \
+                        "0.0238837000, 0.0267709000, 0.0349621000, 0.0574836000, 0.1203980000, 0.3300720000, 1.0401600000", \
+                        "0.0328328000, 0.0360408000, 0.0444885000, 0.0656911000, 0.1276720000, 0.3366280000, 1.0405500000", \
+                        "0.0465576000, 0.0503702000, 0.0605547000, 0.0836968000, 0.1413720000, 0.3415610000, 1.0471400000" );
+                }
+            }
+            timing () {
+                related_pin : "TE_B";
+                timing_sense : "negative_unate";
+                timing_type : "three_state_enable";
+                cell_rise ("delay_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0016230000, 0.0052660000, 0.0170900000, 0.0554500000, 0.1800000000, 0.5840000000");
+                    values ( \
+                        "0.1366390000, 0.1405090000, 0.1509560000, 0.1770640000, 0.2468800000, 0.4639280000, 1.1673200000", \
+                        "0.1414490000, 0.1453190000, 0.1557710000, 0.1818610000, 0.2516560000, 0.4686990000, 1.1720800000", \
+                        "0.1531770000, 0.1570480000, 0.1675030000, 0.1936440000, 0.2635010000, 0.4804940000, 1.1838700000", \
+                        "0.1803620000, 0.1842360000, 0.1946990000, 0.2208660000, 0.2907590000, 0.5077510000, 1.2111300000", \
+                        "0.2268630000, 0.2307990000, 0.2413830000, 0.2677440000, 0.3378080000, 0.5548240000, 1.2581900000", \
+                        "0.2901770000, 0.2942500000, 0.3051130000, 0.3318170000, 0.4021690000, 0.6192420000, 1.3226100000", \
+                        "0.3698520000, 0.3743040000, 0.3858980000, 0.4135200000, 0.4845790000, 0.7018580000, 1.4052000000" );
+                }
+                cell_fall ("delay_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0016230000, 0.0052660000, 0.0170900000, 0.0554500000, 0.1800000000, 0.5840000000");
+                    values ( \
+                        "0.1037790000, 0.1076060000, 0.1179720000, 0.1432680000, 0.2044220000, 0.3747890000, 0.9164490000", \
+                        "0.1083820000, 0.1122090000, 0.1225830000, 0.1478330000, 0.2089790000, 0.3793510000, 0.9209990000", \
+                        "0.1189450000, 0.1227690000, 0.1331430000, 0.1584340000, 0.2195730000, 0.3899180000, 0.9315590000", \
+                        "0.1416890000, 0.1455200000, 0.1558950000, 0.1812150000, 0.2424360000, 0.4127930000, 0.9544340000", \
+                        "0.1821170000, 0.1864590000, 0.1980280000, 0.2253590000, 0.2884300000, 0.4591730000, 1.0007800000", \
+                        "0.2386390000, 0.2440110000, 0.2580260000, 0.2898430000, 0.3591590000, 0.5346930000, 1.0765400000", \
+                        "0.3122650000, 0.3194660000, 0.3379610000, 0.3782000000, 0.4586130000, 0.6418890000, 1.1863800000" );
+                }
+                rise_transition ("delay_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0016230000, 0.0052660000, 0.0170900000, 0.0554500000, 0.1800000000, 0.5840000000");
+                    values ( \
+                        "0.0215464000, 0.0248285000, 0.0343797000, 0.0624240000, 0.1548890000, 0.4699640000, 1.5002100000", \
+                        "0.0215466000, 0.0248264000, 0.0343849000, 0.0624763000, 0.1549080000, 0.4699730000, 1.5002000000", \
+                        "0.0215498000, 0.0248329000, 0.0343902000, 0.0624774000, 0.1550150000, 0.4699840000, 1.5002200000", \
+                        "0.0215751000, 0.0248558000, 0.0344000000, 0.0625363000, 0.1550060000, 0.4699780000, 1.5002100000", \
+                        "0.0220111000, 0.0252632000, 0.0347981000, 0.0628477000, 0.1551640000, 0.4700080000, 1.5002100000", \
+                        "0.0230188000, 0.0262369000, 0.0356489000, 0.0634872000, 0.1555180000, 0.4700630000, 1.5002200000", \
+                        "0.0257207000, 0.0288365000, 0.0379175000, 0.0651839000, 0.1564850000, 0.4702200000, 1.5002100000" );
+                }
+                fall_transition ("delay_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0016230000, 0.0052660000, 0.0170900000, 0.0554500000, 0.1800000000, 0.5840000000");
+                    values ( \
+                        "0.0211902000, 0.0242056000, 0.0326370000, 0.0548686000, 0.1182660000, 0.3297620000, 1.0401400000", \
+                        "0.0211948000, 0.0242081000, 0.0326382000, 0.0549680000, 0.1183230000, 0.3297670000, 1.0401500000", \
+                        "0.0211842000, 0.0242053000, 0.0326404000, 0.0549648000, 0.1184060000, 0.3298400000, 1.0401600000", \
+                        "0.0212334000, 0.0242459000, 0.0326683000, 0.0549823000, 0.1185680000, 0.3297950000, 1.0401700000", \
+                        "0.0248089000, 0.0279439000, 0.0365922000, 0.0589263000, 0.1208050000, 0.3302000000, 1.0401700000", \
+                        "0.0322840000, 0.0357436000, 0.0450712000, 0.0683216000, 0.1304540000, 0.3351490000, 1.0403500000", \
+                        "0.0463162000, 0.0504773000, 0.0613671000, 0.0864643000, 0.1475310000, 0.3440720000, 1.0438500000" );
+                }
+            }
+            timing () {
+                related_pin : "TE_B";
+                timing_sense : "positive_unate";
+                timing_type : "three_state_disable";
+                cell_rise ("delay_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0016230000, 0.0052660000, 0.0170900000, 0.0554500000, 0.1800000000, 0.5840000000");
+                    values ( \
+                        "0.0365900000, 0.0365900000, 0.0365900000, 0.0365900000, 0.0365900000, 0.0365900000, 0.0365900000", \
+                        "0.0422000000, 0.0422000000, 0.0422000000, 0.0422000000, 0.0422000000, 0.0422000000, 0.0422000000", \
+                        "0.0561500000, 0.0561500000, 0.0561500000, 0.0561500000, 0.0561500000, 0.0561500000, 0.0561500000", \
+                        "0.0813700000, 0.0813700000, 0.0813700000, 0.0813700000, 0.0813700000, 0.0813700000, 0.0813700000", \
+                        "0.1195700000, 0.1195700000, 0.1195700000, 0.1195700000, 0.1195700000, 0.1195700000, 0.1195700000", \
+                        "0.1757500000, 0.1757500000, 0.1757500000, 0.1757500000, 0.1757500000, 0.1757500000, 0.1757500000", \
+                        "0.2513600000, 0.2513600000, 0.2513600000, 0.2513600000, 0.2513600000, 0.2513600000, 0.2513600000" );
+                }
+                cell_fall ("delay_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0016230000, 0.0052660000, 0.0170900000, 0.0554500000, 0.1800000000, 0.5840000000");
+                    values ( \
+                        "0.0881590000, 0.0881580000, 0.0881580000, 0.0881580000, 0.0881580000, 0.0881580000, 0.0881590000", \
+                        "0.0932390000, 0.0932390000, 0.0932390000, 0.0932400000, 0.0932400000, 0.0932400000, 0.0932400000", \
+                        "0.1066280000, 0.1066280000, 0.1066280000, 0.1066280000, 0.1066280000, 0.1066280000, 0.1066280000", \
+                        "0.1333740000, 0.1333740000, 0.1333740000, 0.1333740000, 0.1333740000, 0.1333750000, 0.1333750000", \
+                        "0.1769710000, 0.1769710000, 0.1769710000, 0.1769710000, 0.1769710000, 0.1769710000, 0.1769720000", \
+                        "0.2413050000, 0.2413050000, 0.2413050000, 0.2413050000, 0.2413050000, 0.2413050000, 0.2413050000", \
+                        "0.3334700000, 0.3334700000, 0.3334700000, 0.3334700000, 0.3334700000, 0.3334700000, 0.3334700000" );
+                }
+                rise_transition ("scalar") {
+                    values ("0.0");
+                }
+                fall_transition ("scalar") {
+                    values ("0.0");
+                }
+            }
+        }
+    }
+
     cell ("fo16_tie_1") {
         area : 7.507200;
         cell_leakage_power : 2.220450e-08;

@@ -29,7 +29,7 @@ def test_functions_and_middle_delays(tmp_path):
 @pytest.mark.parametrize("case, words", [
     ("no_function.lib", "the output HI has no function"),
     ("cut_short.lib", "expected"),
-    ("no_cell_fall.lib", "lacks cell_rise or cell_fall"),
+    ("no_cell_fall.lib", "lacks related_pin, cell_rise or cell_fall"),
     ("missing.lib", "No such file"),
 ])
 def test_bad_liberty(tmp_path, capsys, case, words):

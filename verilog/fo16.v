@@ -20,6 +20,52 @@ module fo16_inv_4 (A, Y
 endmodule
 `endcelldefine
 
+// fo16_buf_8, written by fo16/char/verilog.py from fo16__tt_025C_1v80.lib; do not edit
+`timescale 1ns / 1ps
+`celldefine
+module fo16_buf_8 (A, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND, VNB, VPB, VPWR;
+`endif
+
+    assign X = A;
+
+    specify
+        (A => X) = (0.124, 0.152);
+    endspecify
+endmodule
+`endcelldefine
+
+// fo16_ebufn_8, written by fo16/char/verilog.py from fo16__tt_025C_1v80.lib; do not edit
+`timescale 1ns / 1ps
+`celldefine
+module fo16_ebufn_8 (A, TE_B, Z
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input TE_B;
+    output Z;
+`ifdef USE_POWER_PINS
+    inout VGND, VNB, VPB, VPWR;
+`endif
+
+    assign Z = (TE_B) ? 1'bz : (A);
+
+    specify
+        (A => Z) = (0.121, 0.132);
+        (TE_B => Z) = (0.166, 0.139, 0.060, 0.166, 0.098, 0.139);
+    endspecify
+endmodule
+`endcelldefine
+
 // fo16_tie_1, written by fo16/char/verilog.py from fo16__tt_025C_1v80.lib; do not edit
 `timescale 1ns / 1ps
 `celldefine

@@ -24,9 +24,12 @@ class Task:
     netlist: Path
     ports: tuple
     arc: object = None  # None for the static states
+    floating: str = ""  # a three-state output, held off
 
     @property
     def name(self):
+        if self.floating:
+            return f"{self.floating}_off"
         return f"{self.arc.pin}_{self.arc.output}" if self.arc else "static"
 
 
@@ -89,24 +92,8 @@ def table(task, folder):
     text = decks.table_deck(cell.name, arc, corner, task.netlist, task.ports, cell.outputs)
     output = run_ngspice(text, folder, task.name)
     what = f"{cell.name} {arc.pin} to {arc.output} at {corner.name}"
-    if found := re.search(r"^NOEDGE (\S+)", output, re.M):
-        raise CharError(f"{what}: a slew measurement of the load search did not trigger at {float(found[1]) * 1e15:.4g} fF")
-    if found := re.search(r"^TOOSLOW (\S+)", output, re.M):
-        raise CharError(f"{what}: the output slew is {float(found[1]) * 1e9:.4g} ns at the lightest load, {decks.LIGHTEST * 1e15:g} fF, "
-                        f"past {decks.TARGET_SLEW * 1e9:g} ns")
-    search = re.search(r"^LOADSEARCH (.*)$", output, re.M)
-    if not search:
-        raise CharError(f"{what}: the load search printed nothing")
-    search = fields(search[1])
-    heavy = figure(search, "s_heavy", what)
-    if abs(heavy - decks.TARGET_SLEW) > 0.03 * decks.TARGET_SLEW:
-        raise CharError(f"{what}: the load search ended at {heavy * 1e9:.4g} ns of output slew, not {decks.TARGET_SLEW * 1e9:g} ns")
-
-    points = {}
-    for line in re.findall(r"^RESULT (\d) (\d) (.*)$", output, re.M):
-        points[int(line[0]), int(line[1])] = fields(line[2])
-    if sorted(points) != list(itertools.product(range(7), range(7))):
-        raise CharError(f"{what}: {len(points)} of the 49 table points were printed")
+    load_search(output, what)
+    points = grid(output, "table", what)
 
     vdd = corner.vdd
     slews = [points[i, 0]["slew"] for i in range(7)]
@@ -138,6 +125,89 @@ def table(task, folder):
             "tables": tables, "capacitance": capacitance}
 
 
+def three_state_table(task, folder):
+    cell, corner, arc = task.cell, task.corner, task.arc
+    text = decks.three_state_deck(cell.name, arc, corner, task.netlist, task.ports, cell.inputs, cell.outputs)
+    output = run_ngspice(text, folder, task.name)
+    what = f"{cell.name} {arc.pin} enabling {arc.output} at {corner.name}"
+    search = load_search(output, what)
+    vdd = corner.vdd
+    enable, disable = grid(output, "enable", what), grid(output, "disable", what)
+    slews = [enable[i, 0]["slew"] for i in range(7)]
+    loads = [enable[0, j]["load"] for j in range(7)]
+    tables = {name: [[0.0] * 7 for _ in range(7)] for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    disabled = {name: [[0.0] * 7 for _ in range(7)] for name in ("cell_rise", "cell_fall")}
+    for (i, j), values in enable.items():
+        where = f"{what}, slew {values['slew'] * 1e9:.4g} ns, load {values['load'] * 1e15:.4g} fF"
+        for edge, rises in (("a", True), ("b", False)):
+            settled = figure(values, f"vend_{edge}", where)
+            if abs(settled - (vdd if rises else 0.0)) > 0.02 * vdd:
+                raise CharError(f"{where}: {arc.output} stands at {settled:.4g} V at the end of its window, short of its rail")
+            way = "rise" if rises else "fall"
+            tables[f"cell_{way}"][i][j] = figure(values, f"d_{edge}", where) * 1e9
+            tables[f"{way}_transition"][i][j] = figure(values, f"s_{edge}", where) * 1e9
+    for (i, j), values in disable.items():
+        where = f"{what}, disabling, slew {values['slew'] * 1e9:.4g} ns, load {values['load'] * 1e15:.4g} fF"
+        # Edge a leaves a high output (1 to Z, Liberty's cell_fall), edge b a low one (0 to Z, cell_rise).
+        for edge, name in (("a", "cell_fall"), ("b", "cell_rise")):
+            if figure(values, f"ion_{edge}", where) <= 0:
+                raise CharError(f"{where}: no output current before the edge")
+            disabled[name][i][j] = (figure(values, f"tcur_{edge}", where) - figure(values, f"tpin_{edge}", where)) * 1e9
+    first = enable[0, 0]
+    falls = arc.sense == "negative_unate"  # the pin falls to enable the output
+    charges = {"on": abs(figure(first, "q_on", what)) / vdd * 1e12, "off": abs(figure(first, "q_off", what)) / vdd * 1e12}
+    capacitance = {"rise_capacitance": charges["off" if falls else "on"], "fall_capacitance": charges["on" if falls else "off"]}
+    return {"pin": arc.pin, "output": arc.output, "sense": arc.sense, "kind": "three_state",
+            "slews": [slew * 1e9 for slew in slews], "loads": [load * 1e12 for load in loads],
+            "tables": tables, "disable": disabled, "search": search, "capacitance": capacitance}
+
+
+def floating(task, folder):
+    """Leakage of the states that float the output, forced to each rail, and its capacitance."""
+    cell, corner, output = task.cell, task.corner, task.floating
+    expression = dict(cell.three_state)[output]
+    off = [state for state in states(cell) if logic.evaluate(expression, dict(zip(cell.inputs, state)))]
+    text = decks.floating_deck(cell.name, corner, task.netlist, task.ports, cell.inputs, output, off)
+    printed = run_ngspice(text, folder, task.name)
+    what = f"{cell.name} {output} held off at {corner.name}"
+    found = {int(index): fields(rest) for index, rest in re.findall(r"^FLOAT (\d+) (.*)$", printed, re.M)}
+    if sorted(found) != list(range(len(off))):
+        raise CharError(f"{what}: {len(found)} of {len(off)} states were printed")
+    leakage = {when(cell, state): max(figure(found[index], "power_low", what), figure(found[index], "power_high", what)) * 1e9
+               for index, state in enumerate(off)}
+    charge = re.search(r"^CAPACITANCE (.*)$", printed, re.M)
+    if not charge:
+        raise CharError(f"{what}: no capacitance was printed")
+    values = fields(charge[1])
+    capacitance = {f"{edge}_capacitance": abs(figure(values, f"q_{edge}", what)) / corner.vdd * 1e12 for edge in ("rise", "fall")}
+    return {"floating": output, "leakage": leakage, "capacitance": capacitance}
+
+
+def load_search(output, what):
+    if found := re.search(r"^NOEDGE (\S+)", output, re.M):
+        raise CharError(f"{what}: a slew measurement of the load search did not trigger at {float(found[1]) * 1e15:.4g} fF")
+    if found := re.search(r"^TOOSLOW (\S+)", output, re.M):
+        raise CharError(f"{what}: the output slew is {float(found[1]) * 1e9:.4g} ns at the lightest load, {decks.LIGHTEST * 1e15:g} fF, "
+                        f"past {decks.TARGET_SLEW * 1e9:g} ns")
+    search = re.search(r"^LOADSEARCH (.*)$", output, re.M)
+    if not search:
+        raise CharError(f"{what}: the load search printed nothing")
+    search = fields(search[1])
+    heavy = figure(search, "s_heavy", what)
+    if abs(heavy - decks.TARGET_SLEW) > 0.03 * decks.TARGET_SLEW:
+        raise CharError(f"{what}: the load search ended at {heavy * 1e9:.4g} ns of output slew, not {decks.TARGET_SLEW * 1e9:g} ns")
+    return search
+
+
+def grid(output, tag, what):
+    points = {}
+    for line in re.findall(rf"^RESULT {tag} (\d) (\d) (.*)$", output, re.M):
+        points[int(line[0]), int(line[1])] = fields(line[2])
+    if sorted(points) != list(itertools.product(range(7), range(7))):
+        raise CharError(f"{what}: {len(points)} of the 49 {tag} points were printed")
+    return points
+
+
 # Static states
 
 def states(cell):
@@ -156,11 +226,13 @@ def static(task, folder):
     found = {int(index): fields(rest) for index, rest in re.findall(r"^STATE (\d+) (.*)$", output, re.M)}
     if sorted(found) != list(range(len(every))):
         raise CharError(f"{cell.name} at {corner.name}: {len(found)} of {len(every)} states were printed")
-    functions, leakage = dict(cell.functions), []
+    functions, floats, leakage = dict(cell.functions), dict(cell.three_state), []
     for index, state in enumerate(every):
         values, levels = found[index], dict(zip(cell.inputs, state))
         what = f"{cell.name} at {corner.name}, {when(cell, state) or 'its only state'}"
         for pin in cell.outputs:
+            if pin in floats and logic.evaluate(floats[pin], levels):
+                continue
             wanted = logic.evaluate(functions[pin], levels)
             volts = figure(values, pin, what)
             if abs(volts - wanted * corner.vdd) > 0.1 * corner.vdd:
@@ -176,8 +248,10 @@ def tasks_of(cell, corner, netlist):
     missing = [pin for pin in cell.outputs if pin not in dict(cell.functions)]
     if missing:
         raise CharError(f"{cell.name}: no function for {' '.join(missing)}")
-    found = [Task(cell, corner, Path(netlist).resolve(), ports)]
-    found += [Task(cell, corner, Path(netlist).resolve(), ports, arc) for arc in logic.arcs(cell.inputs, cell.functions)]
+    path = Path(netlist).resolve()
+    found = [Task(cell, corner, path, ports)]
+    found += [Task(cell, corner, path, ports, arc) for arc in logic.arcs(cell.inputs, cell.functions, cell.three_state)]
+    found += [Task(cell, corner, path, ports, floating=output) for output, _ in cell.three_state]
     return found
 
 
@@ -189,16 +263,32 @@ def characterise(cells, corners, netlists, work, jobs):
 
     def one(task):
         folder = Path(work) / task.corner.name / task.cell.name
-        return task, (table(task, folder) if task.arc else static(task, folder))
+        if task.floating:
+            return task, floating(task, folder)
+        if task.arc:
+            return task, (three_state_table if task.arc.kind == "three_state" else table)(task, folder)
+        return task, static(task, folder)
 
+    # Heavy runs first, so that the pool does not end on one long table.
+    tasks.sort(key=lambda task: (task.arc is None or task.arc.kind != "three_state", task.arc is None))
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        for task, found in pool.map(one, tasks):
-            entry = results[task.corner.name][task.cell.name]
-            if task.arc:
-                entry["arcs"].append(found)
+        done = list(pool.map(one, tasks))
+    for task, found in sorted(done, key=lambda pair: (pair[0].cell.name, pair[0].name)):
+        entry = results[task.corner.name][task.cell.name]
+        if task.floating:
+            entry.setdefault("floating", {})[task.floating] = found
+        elif task.arc:
+            entry["arcs"].append(found)
+            if "capacitance" in found:
                 entry["pins"].setdefault(found["pin"], found["capacitance"])
-            else:
-                entry.update(found)
+        else:
+            entry.update(found)
+    for corner in corners:
+        for name, entry in results[corner.name].items():
+            for output, held in entry.get("floating", {}).items():
+                for state in entry["leakage"]:
+                    if state["when"] in held["leakage"]:
+                        state["value"] = held["leakage"][state["when"]]
     for corner, cell in itertools.product(corners, cells):
         lacking = [pin for pin in cell.inputs if pin not in results[corner.name].get(cell.name, {}).get("pins", {})]
         if lacking:

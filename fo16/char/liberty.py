@@ -102,6 +102,23 @@ def pg_pins(ports):
     return lines
 
 
+def three_state_timing(arc):
+    """An enable arc with its four tables, and a disable arc whose cell_rise is 0 to Z and cell_fall 1 to Z."""
+    opposite = {"negative_unate": "positive_unate", "positive_unate": "negative_unate"}[arc["sense"]]
+    lines = ["            timing () {", f'                related_pin : "{arc["pin"]}";',
+             f'                timing_sense : "{arc["sense"]}";', '                timing_type : "three_state_enable";']
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        lines += table(name, "delay_7x7", arc, arc["tables"][name])
+    lines += ["            }", "            timing () {", f'                related_pin : "{arc["pin"]}";',
+              f'                timing_sense : "{opposite}";', '                timing_type : "three_state_disable";']
+    for name in ("cell_rise", "cell_fall"):
+        lines += table(name, "delay_7x7", arc, arc["disable"][name])
+    # A floating output makes no edge; OpenSTA still wants the tables, which the kit gives as scalar zeros.
+    for name in ("rise_transition", "fall_transition"):
+        lines += [f'                {name} ("scalar") {{', '                    values ("0.0");', "                }"]
+    return lines + ["            }"]
+
+
 def cell_text(cell, area, figures):
     lines = [f'    cell ("{cell.name}") {{', f"        area : {area:.6f};"]
     if figures:
@@ -119,14 +136,24 @@ def cell_text(cell, area, figures):
                   f"            fall_capacitance : {number(caps['fall_capacitance'])};",
                   f"            max_transition : {MAX_TRANSITION};",
                   '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";', "        }"]
+    floats = dict(cell.three_state)
     for pin in cell.outputs:
         arcs = [arc for arc in figures["arcs"] if arc["output"] == pin]
-        lines += [f'        pin ("{pin}") {{', '            direction : "output";', f'            function : "{functions[pin]}";',
-                  '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
+        lines += [f'        pin ("{pin}") {{', '            direction : "output";', f'            function : "{functions[pin]}";']
+        if pin in floats:
+            caps = figures["floating"][pin]["capacitance"]
+            lines += [f'            three_state : "{floats[pin]}";',
+                      f"            capacitance : {number((caps['rise_capacitance'] + caps['fall_capacitance']) / 2)};",
+                      f"            rise_capacitance : {number(caps['rise_capacitance'])};",
+                      f"            fall_capacitance : {number(caps['fall_capacitance'])};"]
+        lines += ['            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
         if arcs:
             lines += [f"            max_capacitance : {number(min(arc['loads'][-1] for arc in arcs))};", f"            max_transition : {MAX_TRANSITION};",
                       '            power_down_function : "(!VPWR + VGND)";']
         for arc in arcs:
+            if arc.get("kind") == "three_state":
+                lines += three_state_timing(arc)
+                continue
             tables = arc["tables"]
             lines += ["            internal_power () {", f'                related_pin : "{arc["pin"]}";']
             lines += table("rise_power", "energy_7x7", arc, tables["rise_power"]) + table("fall_power", "energy_7x7", arc, tables["fall_power"])

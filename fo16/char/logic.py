@@ -70,26 +70,40 @@ def evaluate(text, levels):
     return value
 
 
+def names_in(text):
+    return [name for name, _, _ in TOKEN.findall(text) if name]
+
+
 @dataclasses.dataclass(frozen=True)
 class Arc:
     pin: str  # the input that moves
     output: str
-    sense: str  # positive_unate or negative_unate
+    sense: str  # positive_unate or negative_unate; for a three-state arc, that of the enable
     side: tuple  # (input, level) held while the pin moves
+    kind: str = "combinational"  # or "three_state", for an enable pin
+    rising: tuple = ()  # three-state arcs: the other inputs' levels that drive the output high, and low
+    falling: tuple = ()
 
 
-def arcs(inputs, functions):
+def arcs(inputs, functions, three_state=()):
     """One arc for each input and output that it can switch, with the side state that lets it.
 
-    Only one side state may let it: the characteriser has no way yet to find the slowest of several.
+    Only one side state may let it: the characteriser has no way yet to find the slowest of several. An input
+    of an output's three-state expression gives one three-state arc instead, which covers enable and disable.
     """
-    found = []
+    found, floats = [], dict(three_state)
     for output, function in functions:
+        enable = floats.get(output, "0")
         for pin in inputs:
             others = [other for other in inputs if other != pin]
+            if pin in names_in(enable):
+                found.append(three_state_arc(pin, output, function, enable, others))
+                continue
             found_here = []
             for levels in itertools.product((0, 1), repeat=len(others)):
                 side = dict(zip(others, levels))
+                if any(evaluate(enable, side | {pin: level}) for level in (0, 1)):
+                    continue
                 low, high = (evaluate(function, side | {pin: level}) for level in (0, 1))
                 if low != high:
                     found_here.append(Arc(pin, output, "positive_unate" if high else "negative_unate", tuple(side.items())))
@@ -97,3 +111,18 @@ def arcs(inputs, functions):
                 raise FunctionError(f"{output} = {function} switches with {pin} in {len(found_here)} side states, and only one is supported")
             found += found_here
     return found
+
+
+def three_state_arc(pin, output, function, enable, others):
+    if pin in names_in(function):
+        raise FunctionError(f"{pin} is in both the function and the three-state expression of {output}")
+    floats_high = evaluate(enable, dict.fromkeys(others, 0) | {pin: 1})
+    states = {}
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, levels))
+        on, off = side | {pin: 1 - floats_high}, side | {pin: floats_high}
+        if not evaluate(enable, on) and evaluate(enable, off):
+            states.setdefault(evaluate(function, on), tuple(side.items()))
+    if set(states) != {0, 1}:
+        raise FunctionError(f"{pin} does not enable {output} = {function} both high and low")
+    return Arc(pin, output, "negative_unate" if floats_high else "positive_unate", (), "three_state", states[1], states[0])

@@ -145,13 +145,28 @@ def module(cell, source):
         function = group.attributes.get("function")
         if function is None:
             raise LibertyError(f"{name}: the output {group.args[0]} has no function")
-        lines += ["", f"    assign {group.args[0]} = {verilog_expression(function)};"]
+        output, value = group.args[0], verilog_expression(function)
+        if "three_state" in group.attributes:
+            value = f"({verilog_expression(group.attributes['three_state'])}) ? 1'bz : ({value})"
+        lines += ["", f"    assign {output} = {value};"]
+        delays = {}
         for timing in group.all("timing"):
             tables = {table.kind: table for table in timing.groups}
-            if not {"cell_rise", "cell_fall"} <= tables.keys():
-                raise LibertyError(f"{name}: the arc {timing.attributes.get('related_pin')} to {group.args[0]} lacks cell_rise or cell_fall")
-            rise, fall = (middle(tables[kind], f"{name} {kind}") for kind in ("cell_rise", "cell_fall"))
-            paths.append(f"        ({timing.attributes['related_pin']} => {group.args[0]}) = ({rise:.3f}, {fall:.3f});")
+            related, kind = timing.attributes.get("related_pin"), timing.attributes.get("timing_type", "combinational")
+            if not related or not {"cell_rise", "cell_fall"} <= tables.keys():
+                raise LibertyError(f"{name}: the arc {related} to {output} lacks related_pin, cell_rise or cell_fall")
+            delays.setdefault(related, {})[kind] = [middle(tables[table], f"{name} {table}") for table in ("cell_rise", "cell_fall")]
+        for related, kinds in delays.items():
+            if "combinational" in kinds:
+                rise, fall = kinds["combinational"]
+                paths.append(f"        ({related} => {output}) = ({rise:.3f}, {fall:.3f});")
+            else:
+                if not {"three_state_enable", "three_state_disable"} <= kinds.keys():
+                    raise LibertyError(f"{name}: {related} to {output} needs both three_state_enable and three_state_disable")
+                (up, down), (off_low, off_high) = kinds["three_state_enable"], kinds["three_state_disable"]
+                # 0-1, 1-0, 0-z, z-1, 1-z, z-0
+                values = (up, down, off_low, up, off_high, down)
+                paths.append(f"        ({related} => {output}) = ({', '.join(f'{value:.3f}' for value in values)});")
     if paths:
         lines += ["", "    specify", *paths, "    endspecify"]
     return "\n".join(lines + ["endmodule", "`endcelldefine", ""])

@@ -25,6 +25,10 @@ LI1_WIDTH = 170
 LI1_AROUND_LICON_END = 80
 LI1_PAD_LENGTH = 340
 MCON = 170
+MET1_WIDTH = 230
+MET1_END = 145
+MET1_AROUND_MCON = 30
+BAR_CLEARANCE = 150
 ENDCAP = 130
 DIFF_MARGIN = 135
 
@@ -155,7 +159,7 @@ def draw_devices(stick, row, shapes):
             right = row.column_x(last) + LICON // 2 + DIFF_AROUND_LICON
             shapes.add("diff", (left, bottom, right, top), kind)
         for column, entry in enumerate(device.columns):
-            if not entry:
+            if not entry or entry[0] == "bare":
                 continue
             x = row.column_x(column)
             if entry[0] == "contact":
@@ -209,28 +213,35 @@ def draw_taps(stick, row, shapes):
 # Routes and pads
 
 def point_y(stick, row, layer, column, track, contacts, line):
+    """y of a point: a track, or for poly the gate's edge (P, N) or a bar just clear of the diffusion (P-, N+),
+    and for li1, met1 and mcon the contact nearest the middle of the cell (P, N)."""
     if isinstance(track, int):
         if not 0 <= track < row.tracks__count:
             raise StickError(stick.path, line, f"track {track} is outside the row's {row.tracks__count} tracks")
         return row.track_y(track)
-    device = stick.rows[track]
+    kind = track[0]
+    device = stick.rows[kind]
     if device.tap:
-        raise StickError(stick.path, line, f"the {track} row is a tap")
+        raise StickError(stick.path, line, f"the {kind} row is a tap")
     bottom, top = diffusion_span(row, device)
     if layer == "poly":
         entry = device.columns[column] if column < len(device.columns) else None
-        if not entry or entry[0] != "gate":
-            raise StickError(stick.path, line, f"column {column} has no gate in the {track} row")
-        return bottom if track == "P" else top
-    if (track, column) not in contacts:
-        raise StickError(stick.path, line, f"column {column} has no contact in the {track} row")
-    return contacts[track, column][0] if track == "P" else contacts[track, column][-1]
+        if track in ("P", "N") and (not entry or entry[0] != "gate"):
+            raise StickError(stick.path, line, f"column {column} has no gate in the {kind} row")
+        edge = bottom if kind == "P" else top
+        return edge + {"P": 0, "N": 0, "P-": -BAR_CLEARANCE, "N+": BAR_CLEARANCE}[track]
+    if track not in ("P", "N"):
+        raise StickError(stick.path, line, f"{track} is a poly bar's place; {layer} takes P or N")
+    if (kind, column) not in contacts:
+        raise StickError(stick.path, line, f"column {column} has no contact in the {kind} row")
+    return contacts[kind, column][0] if kind == "P" else contacts[kind, column][-1]
 
 
 def draw_routes(stick, row, shapes, contacts):
     width = nm(stick.width)
     for route in stick.routes:
-        half = (row.devices__length if route.layer == "poly" else LI1_WIDTH) // 2
+        half = {"poly": row.devices__length // 2, "li1": LI1_WIDTH // 2, "met1": MET1_WIDTH // 2}[route.layer]
+        end = MET1_END if route.layer == "met1" else half
         points = []
         for column, track in route.points:
             x = row.column_x(column)
@@ -238,7 +249,11 @@ def draw_routes(stick, row, shapes, contacts):
                 raise StickError(stick.path, route.line, f"column {column} is outside the cell")
             points.append((x, point_y(stick, row, route.layer, column, track, contacts, route.line)))
         for (x1, y1), (x2, y2) in zip(points, points[1:]):
-            shapes.add(route.layer, (min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half), route.net)
+            if y1 == y2:
+                box = (min(x1, x2) - end, y1 - half, max(x1, x2) + end, y1 + half)
+            else:
+                box = (x1 - half, min(y1, y2) - end, x1 + half, max(y1, y2) + end)
+            shapes.add(route.layer, box, route.net)
 
     for pad in stick.pads:
         if pad.track != row.gap__track:
@@ -266,8 +281,26 @@ def draw_routes(stick, row, shapes, contacts):
         shapes.add("npc", (0, y - row.gap__npc_half_height, width, y + row.gap__npc_half_height))
 
 
+def inside(box, boxes, margin=0):
+    left, bottom, right, top = box
+    return any(other[0] <= left - margin and other[1] <= bottom - margin and other[2] >= right + margin and other[3] >= top + margin
+               for other in boxes)
+
+
+def draw_vias(stick, row, shapes, contacts):
+    """mcons between li1 and met1, each on li1 and met1 of its own net."""
+    for via in stick.vias:
+        x, y = row.column_x(via.column), point_y(stick, row, "mcon", via.column, via.track, contacts, via.line)
+        box = (x - MCON // 2, y - MCON // 2, x + MCON // 2, y + MCON // 2)
+        if not inside(box, shapes.of("li1", via.net)):
+            raise StickError(stick.path, via.line, f"the mcon of {via.net} at {via.column},{via.track} has no li1 of its net around it")
+        if not inside(box, shapes.of("met1", via.net), MET1_AROUND_MCON):
+            raise StickError(stick.path, via.line, f"the mcon of {via.net} at {via.column},{via.track} has no met1 of its net around it")
+        shapes.add("mcon", box)
+
+
 def check_shorts(stick, shapes):
-    for layer in ("poly", "li1"):
+    for layer in ("poly", "li1", "met1"):
         nets = shapes.nets(layer)
         for index, first in enumerate(nets):
             for second in nets[index + 1:]:
@@ -348,8 +381,9 @@ def build(stick, row):
     contacts = draw_devices(stick, row, shapes)
     draw_taps(stick, row, shapes)
     draw_routes(stick, row, shapes, contacts)
-    check_shorts(stick, shapes)
     draw_row(stick, row, shapes)
+    draw_vias(stick, row, shapes, contacts)
+    check_shorts(stick, shapes)
 
     cell = gdstk.Cell(stick.name)
     for layer in ORDER:

@@ -5,7 +5,8 @@ import re
 from pathlib import Path
 
 RAILS = ("VPWR", "VGND")
-DIRECTIVES = ("cell", "width", "pins", "nets", "P", "N", "poly", "pad", "li1")
+DIRECTIVES = ("cell", "width", "pins", "nets", "P", "N", "poly", "pad", "li1", "met1", "mcon")
+TRACK_WORDS = ("P", "N", "P-", "N+")
 
 
 class StickError(Exception):
@@ -20,14 +21,14 @@ class StickError(Exception):
 class DeviceRow:
     kind: str  # "P" or "N"
     width: float  # finger width in um; 0 for a tap row
-    columns: list  # per column: ("contact", net), ("gate", net) or None
+    columns: list  # per column: ("contact", net), ("bare", None), ("gate", net) or None
     tap: bool
     line: int
 
 
 @dataclasses.dataclass
 class Route:
-    layer: str  # "poly" or "li1"
+    layer: str  # "poly", "li1" or "met1"
     net: str
     points: list  # (column, track), where a track may be "P" or "N"
     line: int
@@ -52,6 +53,7 @@ class Stick:
     rows: dict
     routes: list
     pads: list
+    vias: list
 
     def known(self, net):
         return net in RAILS or net in self.pins or net in self.nets
@@ -68,10 +70,10 @@ def _number(path, line, word, what):
 
 
 def _point(path, line, word):
-    match = re.fullmatch(r"(\d+),(\d+|P|N)", word)
+    match = re.fullmatch(r"(\d+),(\d+|P-|N\+|P|N)", word)
     if not match:
-        raise StickError(path, line, f"'{word}' is not a point COLUMN,TRACK (TRACK may be P or N)")
-    track = match[2] if match[2] in ("P", "N") else int(match[2])
+        raise StickError(path, line, f"'{word}' is not a point COLUMN,TRACK (TRACK may be P, N, P- or N+)")
+    track = match[2] if match[2] in TRACK_WORDS else int(match[2])
     return int(match[1]), track
 
 
@@ -86,6 +88,8 @@ def _device_row(path, line, kind, words):
         gate = re.fullmatch(r"\[(\w+)\]", word)
         if word == "-":
             columns.append(None)
+        elif word == "~" and index % 2 == 0:
+            columns.append(("bare", None))
         elif index % 2 == 0:
             if gate:
                 raise StickError(path, line, f"column {index} is a contact column, and holds the gate {word}")
@@ -109,7 +113,7 @@ def read(path):
 
     name = width = None
     width_line = last = 0
-    pins, nets, rows, routes, pads = [], [], {}, [], []
+    pins, nets, rows, routes, pads, vias = [], [], {}, [], [], []
     for number, raw in enumerate(text.splitlines(), 1):
         words = raw.split("#", 1)[0].split()
         if not words:
@@ -141,7 +145,7 @@ def read(path):
             if head in rows:
                 raise StickError(path, number, f"a second {head} row")
             rows[head] = _device_row(path, number, head, rest)
-        elif head in ("poly", "li1"):
+        elif head in ("poly", "li1", "met1"):
             if len(rest) < 3:
                 raise StickError(path, number, f"'{head} NET POINT POINT ...' needs a net and two points or more")
             points = [_point(path, number, word) for word in rest[1:]]
@@ -149,13 +153,13 @@ def read(path):
                 if c1 != c2 and t1 != t2:
                     raise StickError(path, number, f"{head} segment {c1},{t1} to {c2},{t2} is neither across nor up")
             routes.append(Route(head, rest[0], points, number))
-        elif head == "pad":
+        elif head in ("pad", "mcon"):
             if len(rest) != 2:
-                raise StickError(path, number, "'pad NET COLUMN,TRACK'")
+                raise StickError(path, number, f"'{head} NET COLUMN,TRACK'")
             column, track = _point(path, number, rest[1])
-            if not isinstance(track, int):
+            if head == "pad" and not isinstance(track, int):
                 raise StickError(path, number, "a pad sits on a numbered track")
-            pads.append(Pad(rest[0], column, track, number))
+            (pads if head == "pad" else vias).append(Pad(rest[0], column, track, number))
 
     if name is None:
         raise StickError(path, 0, "no 'cell NAME' line")
@@ -164,13 +168,13 @@ def read(path):
     for kind in ("P", "N"):
         if kind not in rows:
             raise StickError(path, last, f"no {kind} device row before the end of the file")
-    stick = Stick(path, name, width, width_line, pins, nets, rows, routes, pads)
+    stick = Stick(path, name, width, width_line, pins, nets, rows, routes, pads, vias)
 
     for row in rows.values():
         for column, entry in enumerate(row.columns):
-            if entry and not stick.known(entry[1]):
+            if entry and entry[1] is not None and not stick.known(entry[1]):
                 raise StickError(path, row.line, f"unknown net '{entry[1]}' in column {column}")
-    for item in [*routes, *pads]:
+    for item in [*routes, *pads, *vias]:
         if not stick.known(item.net):
             raise StickError(path, item.line, f"unknown net '{item.net}'")
     return stick

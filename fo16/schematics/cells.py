@@ -35,6 +35,7 @@ class Cell:
     outputs: tuple = ()
     devices: tuple = ()
     functions: tuple = ()  # (output, Liberty function)
+    three_state: tuple = ()  # (output, Liberty expression that is true while it floats)
 
     def direction(self, port):
         if port in self.inputs:
@@ -57,8 +58,9 @@ def fingers(prefix, model, count, drain, gate, source, bulk, width):
     return tuple(Device(f"{prefix}{index}", model, drain, gate, source, bulk, width) for index in range(count))
 
 
-def cell(name, ports, inputs="", outputs="", devices=(), functions=None):
-    return Cell(name, tuple(ports.split()), tuple(inputs.split()), tuple(outputs.split()), tuple(devices), tuple((functions or {}).items()))
+def cell(name, ports, inputs="", outputs="", devices=(), functions=None, three_state=None):
+    return Cell(name, tuple(ports.split()), tuple(inputs.split()), tuple(outputs.split()), tuple(devices),
+                tuple((functions or {}).items()), tuple((three_state or {}).items()))
 
 
 CELLS = (
@@ -71,6 +73,43 @@ CELLS = (
         devices=(
             *fingers("N", NFET, 2, "Y", "A", "VGND", "VNB", 1.30),
             *fingers("P", PFET, 2, "Y", "A", "VPWR", "VPB", 2.00),
+        ),
+    ),
+    # One finger into mid, four fingers out
+    cell(
+        "fo16_buf_8",
+        "A VGND VNB VPB VPWR X",
+        inputs="A",
+        outputs="X",
+        functions={"X": "A"},
+        devices=(
+            Device("NM", NFET, "mid", "A", "VGND", "VNB", 1.30),
+            Device("PM", PFET, "mid", "A", "VPWR", "VPB", 2.00),
+            *fingers("NX", NFET, 4, "X", "mid", "VGND", "VNB", 1.30),
+            *fingers("PX", PFET, 4, "X", "mid", "VPWR", "VPB", 2.00),
+        ),
+    ),
+    # A NAND drives the output pfet and a NOR the output nfet, so neither output device is stacked
+    cell(
+        "fo16_ebufn_8",
+        "A TE_B VGND VNB VPB VPWR Z",
+        inputs="A TE_B",
+        outputs="Z",
+        functions={"Z": "A"},
+        three_state={"Z": "TE_B"},
+        devices=(
+            *fingers("PZ", PFET, 2, "Z", "pg", "VPWR", "VPB", 2.00),
+            *fingers("NZ", NFET, 2, "Z", "ng", "VGND", "VNB", 1.10),
+            Device("PTE", PFET, "TE", "TE_B", "VPWR", "VPB", 2.00),
+            Device("NTE", NFET, "TE", "TE_B", "VGND", "VNB", 1.10),
+            Device("PNOR0", PFET, "nor_p", "TE_B", "VPWR", "VPB", 2.00),
+            Device("PNOR1", PFET, "ng", "A", "nor_p", "VPB", 2.00),
+            Device("NNOR0", NFET, "ng", "TE_B", "VGND", "VNB", 1.10),
+            Device("NNOR1", NFET, "ng", "A", "VGND", "VNB", 1.10),
+            Device("PNAND0", PFET, "pg", "A", "VPWR", "VPB", 2.00),
+            Device("PNAND1", PFET, "pg", "TE", "VPWR", "VPB", 2.00),
+            Device("NNAND0", NFET, "nand_n", "A", "VGND", "VNB", 1.10),
+            Device("NNAND1", NFET, "pg", "TE", "nand_n", "VNB", 1.10),
         ),
     ),
     # HI drives the nfet gate and LO the pfet gate, so neither output ties a gate to a rail

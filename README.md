@@ -43,12 +43,27 @@ The schematics in `fo16/schematics/cells.py` are turned into Hdl21 modules on th
 | cell | function | width (um) | area (um2) | nearest kit cell |
 |---|---|---|---|---|
 | fo16_inv_4 | Y = !A | 1.38 | 7.5072 | sky130_fd_sc_hd__inv_4 |
+| fo16_buf_8 | X = A | 2.76 | 15.0144 | sky130_fd_sc_hd__buf_8 |
+| fo16_ebufn_8 | Z = A while TE_B is low, else high impedance | 5.52 | 30.0288 | sky130_fd_sc_hd__ebufn_8 |
 | fo16_tie_1 | HI = 1, LO = 0 | 1.38 | 7.5072 | sky130_fd_sc_hd__conb_1 |
 | fo16_tap_1 | ties VPB to VPWR and VNB to VGND | 0.46 | 2.5024 | sky130_fd_sc_hd__tapvpwrvgnd_1 |
 
-The areas are the lvs figures of `signoff run signoff/fo16.toml` in CI. fo16_inv_4 has two fingers on each side, 1.30 um n and 2.00 um p, so its total widths equal the kit's inv_4. fo16_tie_1 is a cross-coupled pair: HI drives the nfet's gate and LO the pfet's, so no gate is tied to a rail. fo16_tap_1 has no logic and is judged by the rails bench (`benches/rails.sp`), which holds its supply current to 1 nA at each corner. Magic extracts no well junction in a tap cell, so the bench sees a rail short or a stray device but nothing of the wells' own leakage.
+The areas are the lvs figures of `signoff run signoff/fo16.toml` in CI. fo16_inv_4 has two fingers on each side, 1.30 um n and 2.00 um p, so its total widths equal the kit's inv_4. fo16_buf_8 has one such finger in its first stage and four in its second, the kit's buf_8 widths in the kit's buf_8 area. Its first stage reaches the second stage's gates over met1, which leaves the input pad free. fo16_tie_1 is a cross-coupled pair: HI drives the nfet's gate and LO the pfet's, so no gate is tied to a rail. fo16_tap_1 has no logic and is judged by the rails bench (`benches/rails.sp`), which holds its supply current to 1 nA at each corner. Magic extracts no well junction in a tap cell, so the bench sees a rail short or a stray device but nothing of the wells' own leakage.
 
-At tt, 0.1 ns input slew and 20 fF, fo16_inv_4 has a delay of 75.4 ps rising and 51.9 ps falling, against 96.4 and 56.6 ps for the kit's inv_4, whose pfets are high-Vt. Its rise plus fall energy there is 16.6 fJ, against 17.0 fJ for the kit's cell. Both sides are read from the tt Liberty files, ours as committed in `lib/`, with bilinear interpolation.
+fo16_ebufn_8 is not a stacked tri-state driver like the kit's ebufn_8. A NAND of A and TE drives the output pfet and a NOR of A and TE_B the output nfet, so each output device stands alone: 4.0 um of pfet and 2.2 um of nfet, which drive about as hard as the kit's two stacks of 8 and 5.2 um. Every nfet in the cell is 1.10 um, so that the output's two gate nets can be carried past each other between the diffusions. It takes twelve sites, 14% more than the kit's cell, because its three diffusion runs need two breaks.
+
+At tt, 0.1 ns input slew and 5 fF per unit of drive, read from the committed tt Liberty files of both libraries with bilinear interpolation:
+
+| cell | load (fF) | rise (ps) | fall (ps) | rise plus fall energy (fJ) |
+|---|---|---|---|---|
+| fo16_inv_4 | 20 | 75.4 | 51.9 | 16.6 |
+| sky130_fd_sc_hd__inv_4 | 20 | 96.4 | 56.6 | 17.0 |
+| fo16_buf_8 | 40 | 124.9 | 150.0 | 105.6 |
+| sky130_fd_sc_hd__buf_8 | 40 | 139.9 | 163.0 | 107.8 |
+| fo16_ebufn_8 (A to Z) | 40 | 144.7 | 145.9 | 78.5 |
+| sky130_fd_sc_hd__ebufn_8 (A to Z) | 40 | 215.8 | 206.1 | 70.4 |
+
+fo16's pfets are regular-Vt and the kit's high-Vt, which makes fo16's rising edges faster and its leakage higher.
 
 The rest of the library, the routed bank and foqa itself are not built yet. `signoff/pending` lists each of them.
 

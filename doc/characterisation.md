@@ -36,6 +36,21 @@ The load axis is found first, in the same process. Two probes at 0.5 fF and 50 f
 
 The time step is at most 10 ps, and less for light loads and fast inputs (a tenth of the predicted output slew, an eighth of the input ramp, down to 1 ps). A plain 10 ps step put signoff's fast-edge slews 1.6 ps off, close to the 2 ps allowed. Each edge has a window of seven times its predicted slew after the ramp, so that it settles, and the output must end within 2% of its rail. A window ends 20 ps before the next edge, whose first currents would spill into it.
 
+## Three-state outputs
+
+signoff simulates the enable tables again, but not the output's capacitance, the disable tables or the leakage of the states that float the output. These follow conventions of our own.
+
+| figure | how it is measured |
+|---|---|
+| output capacitance | the enable pin held at its disabling level, a ramp forced on the output at 0.01 ns, charge over swing |
+| three_state_enable | the enable pin's 50% point to the output's 50% point, the output pulled beforehand to the rail opposite its final level by a switch that opens 20 ps before the edge |
+| three_state_disable | the output held at mid-supply through a 1 ohm resistor, from the enable pin's 50% point to the moment the driver's current falls below a tenth of its value before the edge; cell_fall is 1 to Z and cell_rise is 0 to Z |
+| leakage with the output floating | the output forced to each rail in turn, and the larger power drawn from VPWR |
+
+Holding the output at mid-supply during the disable edge keeps it still, so the current through the resistor is the driver's own and not the charging of the output's capacitance. The disable tables therefore hardly change with the load. The disable arcs carry scalar zero transitions, as the kit's do, because OpenSTA asks for them. Internal energy is given for the data arc alone, not for the enable arcs.
+
+`fo16/bench/tristate.py` measures one point of each of these figures again, by other means, and sets it beside the tt Liberty file (`python -m fo16.bench.tristate`). The capacitance comes from a constant 20 uA into the floating output, timed from 20% to 80% of the supply. The enable delay starts from an initial condition rather than a pull switch. The disable delay is the driver's current written out by ngspice and crossed in Python. The leakage is a DC sweep of the forced output. Times must agree within 5% or 2 ps, the rest within 10%. `tests/test_tristate.py` also runs it with TE_B held low, as a swapped sense of TE_B would leave it, and the output capacitance must then be reported as a mismatch.
+
 ## Failures
 
 A run that can't give a figure stops the whole characterisation, and no Liberty file is left behind, old or new. This covers a missing or garbled extracted netlist, a netlist whose ports differ from the schematic's, an ngspice error, a measurement that does not trigger, an output that does not settle or sits at the wrong level, and a load search that ends away from 1.5 ns.
@@ -53,5 +68,7 @@ A run that can't give a figure stops the whole characterisation, and no Liberty 
 | 1 Mohm across the rails | leakage in each state | V2 / R = 3240 nW |
 | pull-ups of 110 and 100 kohm | lightest load | no table, and a table |
 | a low level of 0.111 and 0.087 of the supply | static levels | refused, and accepted |
+
+These cases have no three-state output. The three-state figures are checked against the second bench instead.
 
 The Verilog writer (`python -m fo16.char.verilog`) reads the Liberty file back. Each module holds the cell's function as an `assign`, and a `specify` path per arc with cell_rise and cell_fall at the tables' middle index.
