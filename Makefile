@@ -18,7 +18,7 @@ NETLISTER ?= hdl21
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 STAGE := bin/stage
 
-.PHONY: all venv gds cdl lef mag maglef extract lib verilog views signoff pytest test clean
+.PHONY: all venv gds cdl lef mag maglef extract lib verilog views datasheet signoff pytest test clean
 
 all: gds cdl lef maglef extract lib verilog
 
@@ -79,6 +79,10 @@ views:
 	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/verilog/*.v verilog/
 	cp $(BUILD)/cdl/*.cdl cdl/
+
+# The Schmitt trigger's datasheet, from the last signoff run, the Liberty files and a run of its bench at ff
+datasheet: .venv/tools/.installed
+	$(TOOLS) -m fo16.bench.datasheet
 
 # Sign-off and tests, on what is built
 signoff:

@@ -74,7 +74,7 @@ Findings of the review of the plan
      - fo16_inv_4 can't reach the hd inv_4's 6.256 um2, because the kit's widths need two gates in this row.
      - minor
      - The stretch row allows 7.51 um2, three sites.
-     - fo16_inv_4 is three sites, 7.5072 um2 by signoff's lvs figure. The stretch row itself measures the layout's bounding box (row H).
+     - fo16_inv_4 is three sites, 7.5072 um2 by signoff's lvs figure. The stretch row itself measures the layout's bounding box (row I).
    * - 13
      - The rails bench on a tap or fill cell reads only the leakage that Magic extracts, and Magic extracts no well junction there.
      - minor
@@ -161,6 +161,11 @@ These were not part of a review. They were found by reading the kit's Magic rule
      - n and p diffusions start 0.47 um from the rails, which leaves 1.43 um for an n finger and 2.43 um for a p finger.
      - signoff's drc check on every cell, and the case ``widest_fingers`` (1.43 and 2.43 um), which must draw.
    * - H
+     - A six-transistor Schmitt trigger with two input fingers and one feedback finger on each side, simulated on its schematic with the kit's models, put VT+ at ss at 0.646 of the supply, against the specification's 0.65.
+     - major
+     - Each feedback device is two gates in series, a quarter of the strength of the input fingers: VT+ at ss fell to 0.606 of the supply in the same simulation.
+     - The spec rows at tt and ss on every signoff run, the ff run of the bench in the datasheet, and ``tests/test_schmitt.py``, which sets a DC sweep beside signoff's run of the bench.
+   * - I
      - signoff's spec row ``area_inv_4`` measures the bounding box of every layer (11.264 um2 with the nwell overhang and half rails), while its lvs figure for the same cell is the 7.5072 um2 boundary.
      - minor
      - None in the design: the stretch row gates nothing, and the boundary area is the one set beside the kit.

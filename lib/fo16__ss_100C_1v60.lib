@@ -553,6 +553,137 @@ library ("fo16__ss_100C_1v60") {
         }
     }
 
+    cell ("fo16_schmitt_2") {
+        area : 30.028800;
+        cell_leakage_power : 4.3097050000;
+        leakage_power () {
+            when : "!A";
+            value : 5.6432500000;
+        }
+        leakage_power () {
+            when : "A";
+            value : 2.9761600000;
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.0080369062;
+            rise_capacitance : 0.0081303750;
+            fall_capacitance : 0.0079434375;
+            max_transition : 1.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("X") {
+            direction : "output";
+            function : "A";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_capacitance : 0.2870000000;
+            max_transition : 1.5;
+            power_down_function : "(!VPWR + VGND)";
+            internal_power () {
+                related_pin : "A";
+                rise_power ("energy_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0014410000, 0.0041550000, 0.0119800000, 0.0345300000, 0.0995600000, 0.2870000000");
+                    values ( \
+                        "0.0259049471, 0.0260081878, 0.0260916123, 0.0267550777, 0.0274530848, 0.0280270910, 0.0284068348", \
+                        "0.0255566516, 0.0256517235, 0.0257448233, 0.0264362316, 0.0268380807, 0.0277401935, 0.0280445491", \
+                        "0.0254767062, 0.0255550800, 0.0258192792, 0.0259295059, 0.0267390108, 0.0275256214, 0.0282235623", \
+                        "0.0264336449, 0.0264958353, 0.0269309211, 0.0270790427, 0.0275889182, 0.0280204702, 0.0279103381", \
+                        "0.0294049739, 0.0294455287, 0.0294539138, 0.0294760290, 0.0306835150, 0.0299467824, 0.0310279605", \
+                        "0.0361065902, 0.0361032051, 0.0361296926, 0.0362804125, 0.0366685944, 0.0372065745, 0.0376988216", \
+                        "0.0503839479, 0.0503428631, 0.0502826467, 0.0502829645, 0.0504788446, 0.0509107211, 0.0513899787" );
+                }
+                fall_power ("energy_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0014410000, 0.0041550000, 0.0119800000, 0.0345300000, 0.0995600000, 0.2870000000");
+                    values ( \
+                        "0.0234075411, 0.0236767177, 0.0242317201, 0.0248189722, 0.0254689852, 0.0258892528, 0.0261185978", \
+                        "0.0232319329, 0.0234439480, 0.0238726012, 0.0242893586, 0.0250907561, 0.0255959487, 0.0257258060", \
+                        "0.0232434865, 0.0233665963, 0.0236312157, 0.0236004499, 0.0247388823, 0.0251643499, 0.0254692522", \
+                        "0.0237752604, 0.0238208850, 0.0237897836, 0.0243934496, 0.0249350286, 0.0252851799, 0.0248250344", \
+                        "0.0257469025, 0.0257650906, 0.0259435791, 0.0261419329, 0.0267630106, 0.0270871657, 0.0272840380", \
+                        "0.0308385704, 0.0308086335, 0.0308093314, 0.0309820353, 0.0313566148, 0.0317637387, 0.0319595537", \
+                        "0.0420591006, 0.0419480661, 0.0418085164, 0.0417952775, 0.0420507396, 0.0424328183, 0.0426918729" );
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_rise ("delay_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0014410000, 0.0041550000, 0.0119800000, 0.0345300000, 0.0995600000, 0.2870000000");
+                    values ( \
+                        "0.1450540000, 0.1519680000, 0.1680570000, 0.2033960000, 0.2865600000, 0.5146930000, 1.1722600000", \
+                        "0.1506350000, 0.1575760000, 0.1737350000, 0.2091740000, 0.2924570000, 0.5206100000, 1.1781600000", \
+                        "0.1643560000, 0.1713320000, 0.1875770000, 0.2230430000, 0.3064610000, 0.5346590000, 1.1921700000", \
+                        "0.1976310000, 0.2046370000, 0.2209420000, 0.2565400000, 0.3399530000, 0.5682380000, 1.2258100000", \
+                        "0.2762390000, 0.2832460000, 0.2995600000, 0.3351390000, 0.4185590000, 0.6469570000, 1.3046800000", \
+                        "0.4357070000, 0.4439800000, 0.4625100000, 0.5008230000, 0.5861070000, 0.8145400000, 1.4723500000", \
+                        "0.7263440000, 0.7366000000, 0.7592680000, 0.8033480000, 0.8931790000, 1.1232300000, 1.7814900000" );
+                }
+                cell_fall ("delay_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0014410000, 0.0041550000, 0.0119800000, 0.0345300000, 0.0995600000, 0.2870000000");
+                    values ( \
+                        "0.2106200000, 0.2178760000, 0.2347130000, 0.2700200000, 0.3422980000, 0.5095260000, 0.9672670000", \
+                        "0.2158610000, 0.2231370000, 0.2400320000, 0.2753930000, 0.3477360000, 0.5149740000, 0.9726820000", \
+                        "0.2280570000, 0.2353570000, 0.2522890000, 0.2876270000, 0.3599150000, 0.5270990000, 0.9847170000", \
+                        "0.2590080000, 0.2663270000, 0.2833220000, 0.3187440000, 0.3910620000, 0.5582080000, 1.0157400000", \
+                        "0.3358050000, 0.3431560000, 0.3601610000, 0.3955970000, 0.4679240000, 0.6350900000, 1.0925300000", \
+                        "0.5099850000, 0.5178360000, 0.5357890000, 0.5725710000, 0.6458870000, 0.8133980000, 1.2707200000", \
+                        "0.8222920000, 0.8318270000, 0.8534070000, 0.8965540000, 0.9788840000, 1.1543300000, 1.6138700000" );
+                }
+                rise_transition ("delay_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0014410000, 0.0041550000, 0.0119800000, 0.0345300000, 0.0995600000, 0.2870000000");
+                    values ( \
+                        "0.0322450000, 0.0374666000, 0.0509224000, 0.0869845000, 0.1957760000, 0.5295690000, 1.5024900000", \
+                        "0.0323928000, 0.0376157000, 0.0510826000, 0.0872284000, 0.1959270000, 0.5296000000, 1.5025000000", \
+                        "0.0325517000, 0.0377790000, 0.0512701000, 0.0875244000, 0.1961200000, 0.5296710000, 1.5024800000", \
+                        "0.0326701000, 0.0379201000, 0.0514261000, 0.0877005000, 0.1963150000, 0.5297150000, 1.5025200000", \
+                        "0.0329410000, 0.0382209000, 0.0517639000, 0.0879560000, 0.1964310000, 0.5297590000, 1.5025000000", \
+                        "0.0409697000, 0.0463236000, 0.0594554000, 0.0941000000, 0.1992940000, 0.5299670000, 1.5025100000", \
+                        "0.0523143000, 0.0587751000, 0.0730900000, 0.1064820000, 0.2067170000, 0.5328300000, 1.5031300000" );
+                }
+                fall_transition ("delay_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0014410000, 0.0041550000, 0.0119800000, 0.0345300000, 0.0995600000, 0.2870000000");
+                    values ( \
+                        "0.0328892000, 0.0378236000, 0.0496780000, 0.0770231000, 0.1453330000, 0.3433850000, 0.9461880000", \
+                        "0.0330004000, 0.0379323000, 0.0497915000, 0.0772309000, 0.1454260000, 0.3434230000, 0.9461880000", \
+                        "0.0331027000, 0.0380299000, 0.0498845000, 0.0773618000, 0.1457210000, 0.3434750000, 0.9462060000", \
+                        "0.0331948000, 0.0381250000, 0.0499976000, 0.0774468000, 0.1457660000, 0.3435240000, 0.9461990000", \
+                        "0.0332979000, 0.0382337000, 0.0501276000, 0.0776310000, 0.1458510000, 0.3435770000, 0.9462170000", \
+                        "0.0375585000, 0.0425338000, 0.0543357000, 0.0810558000, 0.1476630000, 0.3440470000, 0.9462380000", \
+                        "0.0499933000, 0.0555570000, 0.0684266000, 0.0965936000, 0.1633010000, 0.3548670000, 0.9485450000" );
+                }
+            }
+        }
+    }
+
     cell ("fo16_tie_1") {
         area : 7.507200;
         cell_leakage_power : 2.220450e-08;

@@ -553,6 +553,137 @@ library ("fo16__tt_025C_1v80") {
         }
     }
 
+    cell ("fo16_schmitt_2") {
+        area : 30.028800;
+        cell_leakage_power : 0.6869830000;
+        leakage_power () {
+            when : "!A";
+            value : 1.0163000000;
+        }
+        leakage_power () {
+            when : "A";
+            value : 0.3576660000;
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.0081726111;
+            rise_capacitance : 0.0082455556;
+            fall_capacitance : 0.0080996667;
+            max_transition : 1.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("X") {
+            direction : "output";
+            function : "A";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_capacitance : 0.3650000000;
+            max_transition : 1.5;
+            power_down_function : "(!VPWR + VGND)";
+            internal_power () {
+                related_pin : "A";
+                rise_power ("energy_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0015000000, 0.0045020000, 0.0135100000, 0.0405400000, 0.1216000000, 0.3650000000");
+                    values ( \
+                        "0.0334593174, 0.0335836258, 0.0338429222, 0.0341137052, 0.0350646239, 0.0358468756, 0.0362371723", \
+                        "0.0332219292, 0.0332923895, 0.0334428712, 0.0339645589, 0.0348915172, 0.0354423158, 0.0359245079", \
+                        "0.0340886865, 0.0341371143, 0.0343739565, 0.0347696659, 0.0353964394, 0.0363245658, 0.0367501827", \
+                        "0.0372651008, 0.0373262320, 0.0375055428, 0.0377101894, 0.0386596627, 0.0396148884, 0.0413219372", \
+                        "0.0445486120, 0.0445496180, 0.0446097855, 0.0448554329, 0.0454705458, 0.0461922903, 0.0467375609", \
+                        "0.0594123336, 0.0593598963, 0.0593060154, 0.0593498000, 0.0597080252, 0.0603414023, 0.0609212524", \
+                        "0.0898708605, 0.0897664092, 0.0896016985, 0.0894661210, 0.0896161568, 0.0901254837, 0.0906885329" );
+                }
+                fall_power ("energy_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0015000000, 0.0045020000, 0.0135100000, 0.0405400000, 0.1216000000, 0.3650000000");
+                    values ( \
+                        "0.0300275491, 0.0301380097, 0.0303845042, 0.0307779279, 0.0316229573, 0.0321875182, 0.0323950023", \
+                        "0.0295671109, 0.0296195194, 0.0297418072, 0.0298534815, 0.0311822702, 0.0308984025, 0.0318385797", \
+                        "0.0293711068, 0.0293635689, 0.0294140732, 0.0299893309, 0.0303024943, 0.0305482301, 0.0310140258", \
+                        "0.0302731535, 0.0302381024, 0.0303362528, 0.0309987561, 0.0309221908, 0.0316189546, 0.0311768376", \
+                        "0.0338440912, 0.0337771370, 0.0337685138, 0.0343139270, 0.0345976399, 0.0346411978, 0.0356100638", \
+                        "0.0428176798, 0.0426174101, 0.0424063717, 0.0425030141, 0.0429132833, 0.0434107591, 0.0436665473", \
+                        "0.0606859944, 0.0603092078, 0.0597315466, 0.0594526930, 0.0596822015, 0.0601999817, 0.0605981259" );
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_rise ("delay_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0015000000, 0.0045020000, 0.0135100000, 0.0405400000, 0.1216000000, 0.3650000000");
+                    values ( \
+                        "0.0938440000, 0.0988981000, 0.1111950000, 0.1401260000, 0.2158900000, 0.4389900000, 1.1085800000", \
+                        "0.0993359000, 0.1044150000, 0.1167500000, 0.1456250000, 0.2214540000, 0.4445550000, 1.1141300000", \
+                        "0.1127420000, 0.1178470000, 0.1302360000, 0.1592780000, 0.2351640000, 0.4582640000, 1.1278300000", \
+                        "0.1445590000, 0.1496830000, 0.1621020000, 0.1911820000, 0.2669770000, 0.4902050000, 1.1598400000", \
+                        "0.2138330000, 0.2193550000, 0.2324220000, 0.2620330000, 0.3378780000, 0.5610640000, 1.2308500000", \
+                        "0.3360970000, 0.3427660000, 0.3580560000, 0.3902560000, 0.4676610000, 0.6912010000, 1.3609400000", \
+                        "0.5598850000, 0.5677180000, 0.5858150000, 0.6220920000, 0.7017020000, 0.9251060000, 1.5956200000" );
+                }
+                cell_fall ("delay_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0015000000, 0.0045020000, 0.0135100000, 0.0405400000, 0.1216000000, 0.3650000000");
+                    values ( \
+                        "0.1497800000, 0.1552640000, 0.1683040000, 0.1959140000, 0.2532020000, 0.3898770000, 0.7806740000", \
+                        "0.1543440000, 0.1598390000, 0.1728800000, 0.2004730000, 0.2577940000, 0.3944630000, 0.7852370000", \
+                        "0.1663090000, 0.1718110000, 0.1848660000, 0.2124630000, 0.2696320000, 0.4062520000, 0.7969380000", \
+                        "0.1977500000, 0.2032610000, 0.2163450000, 0.2439680000, 0.3012130000, 0.4378220000, 0.8284610000", \
+                        "0.2753890000, 0.2808890000, 0.2939500000, 0.3215660000, 0.3788890000, 0.5155380000, 0.9061290000", \
+                        "0.4357120000, 0.4420270000, 0.4568120000, 0.4873030000, 0.5479880000, 0.6861360000, 1.0766300000", \
+                        "0.7191180000, 0.7266980000, 0.7444580000, 0.7807000000, 0.8489840000, 0.9941990000, 1.3880400000" );
+                }
+                rise_transition ("delay_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0015000000, 0.0045020000, 0.0135100000, 0.0405400000, 0.1216000000, 0.3650000000");
+                    values ( \
+                        "0.0216042000, 0.0257096000, 0.0369834000, 0.0698432000, 0.1756640000, 0.5060380000, 1.5002400000", \
+                        "0.0217298000, 0.0258399000, 0.0371082000, 0.0700294000, 0.1757540000, 0.5060400000, 1.5002300000", \
+                        "0.0218351000, 0.0259447000, 0.0372259000, 0.0701949000, 0.1758820000, 0.5060820000, 1.5002400000", \
+                        "0.0219134000, 0.0260404000, 0.0373386000, 0.0703385000, 0.1759270000, 0.5061160000, 1.5002400000", \
+                        "0.0247125000, 0.0287846000, 0.0397464000, 0.0717443000, 0.1762270000, 0.5061080000, 1.5002500000", \
+                        "0.0308641000, 0.0354462000, 0.0465623000, 0.0771806000, 0.1789780000, 0.5066760000, 1.5002200000", \
+                        "0.0374808000, 0.0430337000, 0.0555609000, 0.0852415000, 0.1821030000, 0.5077520000, 1.5010900000" );
+                }
+                fall_transition ("delay_7x7") {
+                    index_1 ("0.0100000000, 0.0230510000, 0.0531330000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0015000000, 0.0045020000, 0.0135100000, 0.0405400000, 0.1216000000, 0.3650000000");
+                    values ( \
+                        "0.0233446000, 0.0270195000, 0.0360504000, 0.0569645000, 0.1101040000, 0.2702520000, 0.7787960000", \
+                        "0.0234061000, 0.0270838000, 0.0361091000, 0.0571060000, 0.1102190000, 0.2702760000, 0.7787980000", \
+                        "0.0234714000, 0.0271453000, 0.0361721000, 0.0572606000, 0.1105610000, 0.2703430000, 0.7788210000", \
+                        "0.0235312000, 0.0272019000, 0.0362392000, 0.0573008000, 0.1104940000, 0.2703750000, 0.7788250000", \
+                        "0.0236694000, 0.0273564000, 0.0364200000, 0.0575054000, 0.1106850000, 0.2704110000, 0.7788170000", \
+                        "0.0301813000, 0.0339879000, 0.0432119000, 0.0641704000, 0.1158990000, 0.2719930000, 0.7788740000", \
+                        "0.0404505000, 0.0447814000, 0.0552054000, 0.0776640000, 0.1290540000, 0.2813150000, 0.7819490000" );
+                }
+            }
+        }
+    }
+
     cell ("fo16_tie_1") {
         area : 7.507200;
         cell_leakage_power : 3.747000e-08;

@@ -13,6 +13,7 @@ PORTS = {
     "fo16_inv_4": "A VGND VNB VPB VPWR Y",
     "fo16_buf_8": "A VGND VNB VPB VPWR X",
     "fo16_ebufn_8": "A TE_B VGND VNB VPB VPWR Z",
+    "fo16_schmitt_2": "A VGND VNB VPB VPWR X",
     "fo16_tie_1": "HI LO VGND VNB VPB VPWR",
     "fo16_tap_1": "VGND VPWR",
 }

@@ -139,12 +139,10 @@ def check_devices(stick, row):
                              f"{row.devices__min_contacted_width / 1000:g} to {room / 1000:g} um")
         if device.columns and row.column_x(len(device.columns) - 1) + LICON // 2 + DIFF_AROUND_LICON + DIFF_MARGIN > width:
             raise StickError(stick.path, device.line, f"{len(device.columns)} columns do not fit in {stick.width:g} um")
-        own, other = ("VPWR", "VGND") if device.kind == "P" else ("VGND", "VPWR")
+        # A contact on the far rail (a Schmitt trigger's feedback drain) is strapped across the cell to it.
         for column, entry in enumerate(device.columns):
-            if entry and entry[1] == other:
-                raise StickError(stick.path, device.line, f"{other} in column {column} of the {device.kind} row")
-            if entry and entry[0] == "gate" and entry[1] == own:
-                raise StickError(stick.path, device.line, f"a gate on the rail {own} in column {column}")
+            if entry and entry[0] == "gate" and entry[1] in RAILS:
+                raise StickError(stick.path, device.line, f"a gate on the rail {entry[1]} in column {column}")
 
 
 def draw_devices(stick, row, shapes):

@@ -112,6 +112,26 @@ CELLS = (
             Device("NNAND1", NFET, "pg", "TE", "nand_n", "VNB", 1.10),
         ),
     ),
+    # Schmitt trigger into Y, then an inverter. The feedback devices are two fingers in series.
+    cell(
+        "fo16_schmitt_2",
+        "A VGND VNB VPB VPWR X",
+        inputs="A",
+        outputs="X",
+        functions={"X": "A"},
+        devices=(
+            Device("NFB0", NFET, "VPWR", "Y", "nfb", "VNB", 0.65),
+            Device("NFB1", NFET, "nfb", "Y", "n1", "VNB", 0.65),
+            *fingers("NA", NFET, 2, "n1", "A", "VGND", "VNB", 0.65),
+            Device("NY", NFET, "Y", "A", "n1", "VNB", 0.65),
+            Device("PY", PFET, "Y", "A", "p1", "VPB", 1.00),
+            *fingers("PA", PFET, 2, "p1", "A", "VPWR", "VPB", 1.00),
+            Device("PFB0", PFET, "p1", "Y", "pfb", "VPB", 1.00),
+            Device("PFB1", PFET, "pfb", "Y", "VGND", "VPB", 1.00),
+            *fingers("NX", NFET, 2, "X", "Y", "VGND", "VNB", 0.65),
+            *fingers("PX", PFET, 2, "X", "Y", "VPWR", "VPB", 1.00),
+        ),
+    ),
     # HI drives the nfet gate and LO the pfet gate, so neither output ties a gate to a rail
     cell(
         "fo16_tie_1",

@@ -1,0 +1,104 @@
+"""Thresholds of fo16_schmitt_2 on its extracted netlist, at any corner of the kit.
+
+Two ways: a DC sweep of A up and then down, whose every point starts from the one before and so keeps the
+state (the second method, beside signoff's run of benches/schmitt.sp), or the threshold bench itself, run
+here with the corner's models (for a corner that no configuration holds yet).
+"""
+
+import argparse
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from fo16.char import corners
+
+ROOT = Path(__file__).resolve().parents[2]
+STEP = 0.001
+
+
+class BenchError(Exception):
+    pass
+
+
+def header(corner, netlist):
+    return [f"* fo16_schmitt_2 thresholds at {corner.name}", f'.lib "{corner.models}" {corner.process}', f'.include "{netlist}"',
+            f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+
+
+def run(text, folder, name):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    except (FileNotFoundError, subprocess.TimeoutExpired) as error:
+        raise BenchError(f"ngspice did not run: {error}") from None
+    if done.returncode or re.search(r"^\s*error", done.stdout + done.stderr, re.M | re.I):
+        raise BenchError(f"ngspice failed on {name}: {(done.stdout + done.stderr).strip().splitlines()[-1:]}")
+    return done.stdout
+
+
+def crossing(inputs, outputs, level, rising):
+    """The input at which the output first crosses the level, going up when rising, else down."""
+    if len(inputs) != len(outputs) or len(inputs) < 2:
+        raise BenchError("the sweep gave no points to cross")
+    for index in range(len(inputs) - 1):
+        a, b = outputs[index], outputs[index + 1]
+        if (a < level <= b) if rising else (a > level >= b):
+            return inputs[index] + (level - a) / (b - a) * (inputs[index + 1] - inputs[index])
+    raise BenchError(f"X never {'rose' if rising else 'fell'} through {level:g} V")
+
+
+def sweep(corner, netlist, folder):
+    """(VT+, VT-) from a DC sweep up and a DC sweep down, each written out and crossed here."""
+    body = ["Xdut A 0 0 VPWR VPWR X fo16_schmitt_2", f"Vpwr VPWR 0 {corner.vdd:g}", "Va A 0 0"]
+    found = []
+    for name, start, stop, step in (("up", 0, corner.vdd, STEP), ("down", corner.vdd, 0, -STEP)):
+        control = [".control", "set num_threads=1", f"dc Va {start:g} {stop:g} {step:g}", f"wrdata {name}.txt v(X)", ".endc", ".end"]
+        run("\n".join(header(corner, netlist) + body + control), folder, name)
+        try:
+            rows = [[float(word) for word in line.split()] for line in (folder / f"{name}.txt").read_text().splitlines() if line.strip()]
+            inputs, outputs = [row[0] for row in rows], [row[1] for row in rows]
+        except (OSError, ValueError, IndexError):
+            raise BenchError(f"cannot read the {name} sweep") from None
+        found.append(crossing(inputs, outputs, corner.vdd / 2, name == "up"))
+    return tuple(found)
+
+
+def bench(corner, netlist, folder, deck=ROOT / "benches" / "schmitt.sp"):
+    """{figure: value} printed by the threshold bench, with the models and netlist that signoff would give it."""
+    text = deck.read_text().split("\n", 1)
+    printed = run("\n".join([text[0], *header(corner, netlist)[1:], text[1]]), folder, "bench")
+    found = {key: float(value) for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", printed, re.M)}
+    if not {"vt_plus_v", "vt_minus_v", "hysteresis_v"} <= found.keys():
+        raise BenchError("the bench printed no thresholds")
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m fo16.bench.schmitt", description=__doc__.split("\n")[0])
+    parser.add_argument("--corner", default="tt_025C_1v80")
+    parser.add_argument("--netlist", type=Path, default=ROOT / "build" / "extracted" / "fo16_schmitt_2.spice")
+    parser.add_argument("--method", choices=("dc", "bench"), default="dc")
+    args = parser.parse_args(argv)
+    try:
+        corner = corners.corner(args.corner)
+        if not args.netlist.is_file():
+            raise BenchError(f"no netlist at {args.netlist}")
+        with tempfile.TemporaryDirectory(prefix="schmitt-") as folder:
+            if args.method == "dc":
+                rising, falling = sweep(corner, args.netlist.resolve(), Path(folder))
+                found = {"vt_plus_v": rising, "vt_minus_v": falling, "hysteresis_v": rising - falling}
+            else:
+                found = bench(corner, args.netlist.resolve(), Path(folder))
+    except (BenchError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    for key, value in found.items():
+        print(f"{key} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -29,6 +29,7 @@ The project also needs `signoff`, the sign-off command installed on the machine.
 | `make lib` | `python -m fo16.char` (ngspice) | `build/fo16/lib/fo16__tt_025C_1v80.lib`, `fo16__ss_100C_1v60.lib` |
 | `make verilog` | `python -m fo16.char.verilog`, from the tt Liberty | `build/fo16/verilog/` |
 | `make views` | copies the built views | `lef/`, `lib/`, `verilog/`, `cdl/` |
+| `make datasheet` | `python -m fo16.bench.datasheet`, after `make signoff` | `doc/datasheets/fo16_schmitt_2.md` |
 | `make signoff` | `signoff run signoff/fo16.toml` | `build/signoff/fo16/report.json` |
 | `make pytest` | pytest | |
 
@@ -45,6 +46,7 @@ The schematics in `fo16/schematics/cells.py` are turned into Hdl21 modules on th
 | fo16_inv_4 | Y = !A | 1.38 | 7.5072 | sky130_fd_sc_hd__inv_4 |
 | fo16_buf_8 | X = A | 2.76 | 15.0144 | sky130_fd_sc_hd__buf_8 |
 | fo16_ebufn_8 | Z = A while TE_B is low, else high impedance | 5.52 | 30.0288 | sky130_fd_sc_hd__ebufn_8 |
+| fo16_schmitt_2 | X = A, with hysteresis | 5.52 | 30.0288 | none in the kit's hd library |
 | fo16_tie_1 | HI = 1, LO = 0 | 1.38 | 7.5072 | sky130_fd_sc_hd__conb_1 |
 | fo16_tap_1 | ties VPB to VPWR and VNB to VGND | 0.46 | 2.5024 | sky130_fd_sc_hd__tapvpwrvgnd_1 |
 
@@ -64,6 +66,8 @@ At tt, 0.1 ns input slew and 5 fF per unit of drive, read from the committed tt 
 | sky130_fd_sc_hd__ebufn_8 (A to Z) | 40 | 215.8 | 206.1 | 70.4 |
 
 fo16's pfets are regular-Vt and the kit's high-Vt, which makes fo16's rising edges faster and its leakage higher.
+
+fo16_schmitt_2 is the receiver: a six-transistor Schmitt trigger and an output inverter, with thresholds near 0.58 and 0.42 of the supply. Its thresholds are rows of the locked specification and are measured by `benches/schmitt.sp` at every corner. Its datasheet is `doc/datasheets/fo16_schmitt_2.md`, written by `make datasheet` after `make signoff`.
 
 The rest of the library, the routed bank and foqa itself are not built yet. `signoff/pending` lists each of them.
 

@@ -1,0 +1,38 @@
+<!-- Written by fo16/bench/datasheet.py (make datasheet); the figures name the runs that made them. -->
+# fo16_schmitt_2
+
+fo16_schmitt_2 is the receiver of the fo16 pad ring: X follows A, with hysteresis, so that a slow or noisy edge from a pad gives one clean edge inside. A six-transistor Schmitt trigger drives an inner node, and an inverter of two fingers drives X. Each feedback device is two gates in series, a quarter of the strength of the two input fingers beside it, which sets the thresholds near 0.58 and 0.42 of the supply.
+
+The kit's hd library has no Schmitt cell, so there is none to set this one beside.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| A | input | |
+| X | output | A, with hysteresis |
+| VPWR, VGND | supply | |
+| VPB, VNB | wells | |
+
+## Thresholds
+
+VT+ is the level of A at which X rises through half the supply while A rises slowly, and VT- the level at which it falls while A falls. The specification bounds them at 0.65 and 0.35 of the supply, at least 0.15 V apart.
+
+| corner | VT+ (V) | bound | VT- (V) | bound | hysteresis (V) |
+|---|---|---|---|---|---|
+| tt, 1.80 V, 25 C | 1.040 | at most 1.17 | 0.753 | at least 0.63 | 0.288 |
+| ss, 1.60 V, 100 C | 0.959 | at most 1.04 | 0.700 | at least 0.56 | 0.259 |
+| ff, 1.95 V, -40 C | 1.097 | at most 1.27 | 0.799 | at least 0.68 | 0.298 |
+
+The tt and ss rows are signoff's spec table (`build/signoff/fo16/spec/values.csv`) from `signoff run signoff/fo16.toml`, on the netlist that `signoff extract` writes. The ff row is a run of the same bench with the ff models, `python -m fo16.bench.schmitt --corner ff_n40C_1v95 --method bench`, before the ff configuration exists.
+
+## Timing
+
+Read from the Liberty files at 0.1 ns input slew and 10 fF.
+
+| corner | delay rising (ps) | delay falling (ps) | input capacitance (fF) |
+|---|---|---|---|
+| tt | 169.5 | 223.0 | 8.17 |
+| ss | 236.7 | 299.7 | 8.04 |
+
+The delays include the time that A takes to pass from half the supply to the threshold, which grows with its slew.
