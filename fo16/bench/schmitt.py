@@ -7,11 +7,11 @@ here with the corner's models (for a corner that no configuration holds yet).
 
 import argparse
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
+from fo16 import ngspice
 from fo16.char import corners
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -28,15 +28,10 @@ def header(corner, netlist):
 
 
 def run(text, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1800)
-    except (FileNotFoundError, subprocess.TimeoutExpired) as error:
-        raise BenchError(f"ngspice did not run: {error}") from None
-    if done.returncode or re.search(r"^\s*error", done.stdout + done.stderr, re.M | re.I):
-        raise BenchError(f"ngspice failed on {name}: {(done.stdout + done.stderr).strip().splitlines()[-1:]}")
-    return done.stdout
+        return ngspice.run(text, folder, name)
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def crossing(inputs, outputs, level, rising):

@@ -9,11 +9,11 @@ crossed in Python, not by ngspice's meas) and the high-impedance leakage (a DC s
 import argparse
 import dataclasses
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
+from fo16 import ngspice
 from fo16.char import corners
 from fo16.char.verilog import LibertyError, parse
 
@@ -99,16 +99,10 @@ def stated(library, cell, output, enable):
 # ngspice
 
 def run(deck, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1800)
-    except (FileNotFoundError, subprocess.TimeoutExpired) as error:
-        raise BenchError(f"ngspice did not run: {error}") from None
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode or re.search(r"^\s*error", done.stdout + done.stderr, re.M | re.I):
-        raise BenchError(f"ngspice failed on {path}; see {folder / (name + '.log')}")
-    return done.stdout
+        return ngspice.run(deck, folder, name)
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def header(corner, netlist, ports, cell, forced):

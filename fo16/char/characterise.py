@@ -5,12 +5,11 @@ import dataclasses
 import itertools
 import math
 import re
-import subprocess
 from pathlib import Path
 
-from . import decks, logic
+from fo16 import ngspice
 
-NGSPICE_HANG = 1800  # seconds; only to fail a hung run, never to shorten one
+from . import decks, logic
 
 
 class CharError(Exception):
@@ -50,22 +49,10 @@ def netlist_ports(path, cell):
 
 
 def run_ngspice(text, folder, stem):
-    folder.mkdir(parents=True, exist_ok=True)
-    deck, log = folder / f"{stem}.sp", folder / f"{stem}.log"
-    deck.write_text(text)
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=NGSPICE_HANG)
-    except FileNotFoundError:
-        raise CharError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise CharError(f"ngspice ran past {NGSPICE_HANG} s on {deck}") from None
-    output = done.stdout + done.stderr
-    log.write_text(output)
-    errors = [line for line in output.splitlines() if re.match(r"\s*error\b", line, re.I) and "measure" not in line.lower()]
-    if done.returncode or errors or not re.search(r"^(DONE|TOOSLOW|NOEDGE)\b", done.stdout, re.M):
-        first = (errors or output.strip().splitlines()[-3:] or ["no output"])[:3]
-        raise CharError(f"ngspice failed on {deck} (exit {done.returncode}): {' | '.join(first)}")
-    return done.stdout
+        return ngspice.run(text, folder, stem, r"^(DONE|TOOSLOW|NOEDGE)\b")
+    except ngspice.NgspiceError as error:
+        raise CharError(str(error)) from None
 
 
 def fields(line):

@@ -59,6 +59,14 @@ def measures(arc, vdd):
 NAMES = [f"{kind}_{edge}" for edge in "ab" for kind in ("d", "s", "qin", "qpwr", "qgnd", "ipwr", "ignd", "vend")]
 
 
+def time_step(with_load=True):
+    """The largest time step, tmax: a tenth of the output slew that the load predicts and an eighth of the
+    input ramp, within 1 to 10 ps. Light loads and fast inputs give edges of a few ps, which a 10 ps step
+    would cut across."""
+    lines = [f"let tmax = {TARGET_SLEW:g} * load / cmax / 10", "if tmax > tr / 8", "  let tmax = tr / 8", "end"] if with_load else ["let tmax = tr / 8"]
+    return lines + [f"if tmax > {MAX_STEP:g}", f"  let tmax = {MAX_STEP:g}", "end", f"if tmax < {LEAST_STEP:g}", f"  let tmax = {LEAST_STEP:g}", "end"]
+
+
 def point(arc, vdd, tag, window):
     """One transient: the input rises and falls once with the slew and load that are set."""
     return [
@@ -71,17 +79,7 @@ def point(arc, vdd, tag, window):
         f"let t2 = t1end + {GUARD:g}",
         "let tstop = t2 + tr + window",
         f"let tend = tstop + {GUARD:g}",
-        # Light loads and fast inputs give edges of a few ps, which a 10 ps step would cut across.
-        f"let tmax = {TARGET_SLEW:g} * load / cmax / 10",
-        "if tmax > tr / 8",
-        "  let tmax = tr / 8",
-        "end",
-        f"if tmax > {MAX_STEP:g}",
-        f"  let tmax = {MAX_STEP:g}",
-        "end",
-        f"if tmax < {LEAST_STEP:g}",
-        f"  let tmax = {LEAST_STEP:g}",
-        "end",
+        *time_step(),
         "let pw = t2 - t1 - tr",
         f"alter @vin[pulse] = [ 0 {vdd:g} $&t1 $&tr $&tr $&pw 1 ]",
         "alter cload = $&load",
@@ -194,16 +192,7 @@ def enable_point(arc, vdd, tag, window):
         f"let t4 = t3 + {PULL_TIME:g}",
         "let tstop = t4 + tr + window",
         f"let tend = tstop + {GUARD:g}",
-        f"let tmax = {TARGET_SLEW:g} * load / cmax / 10",
-        "if tmax > tr / 8",
-        "  let tmax = tr / 8",
-        "end",
-        f"if tmax > {MAX_STEP:g}",
-        f"  let tmax = {MAX_STEP:g}",
-        "end",
-        f"if tmax < {LEAST_STEP:g}",
-        f"  let tmax = {LEAST_STEP:g}",
-        "end",
+        *time_step(),
         "let t1r = t1 + tr",
         "let t2r = t2 + tr",
         "let t4r = t4 + tr",
@@ -265,13 +254,7 @@ def disable_point(arc, vdd, tag):
         "let t3 = t2 + tr + 1e-9",
         "let tstop = t3 + tr + 1e-9",
         f"let tend = tstop + {GUARD:g}",
-        "let tmax = tr / 8",
-        f"if tmax > {MAX_STEP:g}",
-        f"  let tmax = {MAX_STEP:g}",
-        "end",
-        f"if tmax < {LEAST_STEP:g}",
-        f"  let tmax = {LEAST_STEP:g}",
-        "end",
+        *time_step(with_load=False),
         "let t1r = t1 + tr",
         "let t2r = t2 + tr",
         "let t3r = t3 + tr",
