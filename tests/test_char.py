@@ -164,3 +164,9 @@ def test_corner_names():
 
 def test_slew_axis():
     assert decks.SLEWS[0] == pytest.approx(0.01e-9) and decks.SLEWS[-1] == pytest.approx(1.5e-9)
+
+
+def test_models_need_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(ValueError, match="PDK_ROOT is not set"):
+        corners.corner("tt_025C_1v80").models

@@ -77,7 +77,7 @@ def test_subcircuit_ports_in_order(plain, name):
 
 
 def test_inverter_dc_point(plain, tmp_path):
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     assert shutil.which("ngspice") and models.exists(), "needs ngspice and the sky130A ngspice models"
 
     deck = tmp_path / "inverter.spice"

@@ -17,7 +17,9 @@ class Corner:
 
     @property
     def models(self):
-        return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+        if not os.environ.get("PDK_ROOT"):
+            raise ValueError("PDK_ROOT is not set, so the kit's models can't be found")
+        return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
 def corner(name):
