@@ -2,7 +2,6 @@
 
 import dataclasses
 import datetime
-import math
 import tomllib
 from pathlib import Path
 

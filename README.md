@@ -67,7 +67,7 @@ At tt, 0.1 ns input slew and 5 fF per unit of drive, read from the committed tt 
 
 fo16's pfets are regular-Vt and the kit's high-Vt, which makes fo16's rising edges faster and its leakage higher.
 
-fo16_schmitt_2 is the receiver: a six-transistor Schmitt trigger and an output inverter, with thresholds near 0.58 and 0.42 of the supply. Its thresholds are rows of the locked specification and are measured by `benches/schmitt.sp` at every corner. Its datasheet is `doc/datasheets/fo16_schmitt_2.md`, written by `make datasheet` after `make signoff`.
+fo16_schmitt_2 is the receiver: a six-transistor Schmitt trigger and an output inverter, with thresholds near 0.58 and 0.42 of the supply. It also takes twelve sites, because its two feedback drains are strapped across the cell to the far rail at opposite ends, and the output inverter then needs a diffusion run of its own. Its thresholds are rows of the locked specification and are measured by `benches/schmitt.sp` at every corner. Its datasheet is `doc/datasheets/fo16_schmitt_2.md`, written by `make datasheet` after `make signoff`.
 
 The rest of the library, the routed bank and foqa itself are not built yet. `signoff/pending` lists each of them.
 
