@@ -59,6 +59,12 @@ def measures(arc, vdd):
 NAMES = [f"{kind}_{edge}" for edge in "ab" for kind in ("d", "s", "qin", "qpwr", "qgnd", "ipwr", "ignd", "vend")]
 
 
+def slower_slew():
+    """s_got, in the constant plot: the slower of the two output edges' slews; the transient is dropped."""
+    return ["setplot const", "let slew_one = {$lastplot}.s_a", "let slew_two = {$lastplot}.s_b", "let s_got = slew_one",
+            "if slew_two > slew_one", "  let s_got = slew_two", "end", "destroy $lastplot"]
+
+
 def time_step(with_load=True):
     """The largest time step, tmax: a tenth of the output slew that the load predicts and an eighth of the
     input ramp, within 1 to 10 ps. Light loads and fast inputs give edges of a few ps, which a 10 ps step
@@ -88,20 +94,43 @@ def point(arc, vdd, tag, window):
         *(f"let {name} = {SENTINEL:g}" for name in NAMES),
         *measures(arc, vdd),
         f"echo RESULT {tag} slew=$&slew load=$&load t1=$&t1 t1end=$&t1end t2=$&t2 tstop=$&tstop " + " ".join(f"{name}=$&{name}" for name in NAMES),
-        "setplot const",
-        "let slew_one = {$lastplot}.s_a",
-        "let slew_two = {$lastplot}.s_b",
-        "let s_got = slew_one",
-        "if slew_two > slew_one",
-        "  let s_got = slew_two",
-        "end",
-        "destroy $lastplot",
+        *slower_slew(),
     ]
 
 
-def probe(arc, vdd):
+def probe(point_lines):
     """A point of the load search, which stops the run when the output makes no edge to measure."""
-    return [*point(arc, vdd, "probe", PROBE_WINDOW), "if s_got < 0", "  echo NOEDGE $&load", "  quit", "end"]
+    return [*point_lines, "if s_got < 0", "  echo NOEDGE $&load", "  quit", "end"]
+
+
+# Each edge is given seven times the slew that the load search predicts for its load, so that it settles
+# and the current at the end of its window is the standing one.
+WINDOW = f"3e-10 + tr + 7 * (s_light + (target - s_light) * (load - {LIGHTEST:g}) / (cmax - {LIGHTEST:g}))"
+GRID = ["foreach i 0 1 2 3 4 5 6", "foreach j 0 1 2 3 4 5 6", "setplot const", "let slew = slew$i", "let load = load$j"]
+
+
+def load_search(point_lines):
+    """The control lines up to the 7 by 7 grid: the load at which the slower output edge reaches 1.5 ns,
+    found by two probes and secant steps, and the load axis from it. point_lines() gives one probe."""
+    control = ["set num_threads=1", f"let target = {TARGET_SLEW:g}"]
+    control += [f"let slew{k} = {slew:g}" for k, slew in enumerate(SLEWS)]
+    control.append(f"let cmax = {FIRST_PROBE:g}")
+    control += ["let slew = slew0", f"let load = {LIGHTEST:g}", *probe(point_lines())]
+    # The search's names must differ from the measures', since let writes to a vector of the same name in any plot.
+    control += ["let load_low = load", "let slew_low = s_got", "if slew_low > target", "  echo TOOSLOW $&slew_low", "  quit", "end"]
+    control += [f"let load = {FIRST_PROBE:g}", *probe(point_lines()), "let load_high = load", "let slew_high = s_got"]
+    for _ in range(SECANT_STEPS):
+        control += ["if abs(slew_high - target) > 1e-4 * target",
+                    "let load = load_high + (target - slew_high) * (load_high - load_low) / (slew_high - slew_low)",
+                    "let load_low = load_high", "let slew_low = slew_high",
+                    *probe(point_lines()), "let load_high = load", "let slew_high = s_got", "end"]
+    control += ["let cmax = load_high", *rounded("cmax", 3)]
+    control += [f"let load = {LIGHTEST:g}", *probe(point_lines()), "let s_light = s_got"]
+    control += ["let load = cmax", *probe(point_lines()), "let s_heavy = s_got"]
+    control += ["echo LOADSEARCH cmax=$&cmax s_light=$&s_light s_heavy=$&s_heavy"]
+    for k in range(7):
+        control += [f"let load{k} = {LIGHTEST:g} * (cmax / {LIGHTEST:g})^({k} / 6)", *rounded(f"load{k}", 4)]
+    return control
 
 
 def table_deck(cell, arc, corner, netlist, ports, outputs):
@@ -112,31 +141,8 @@ def table_deck(cell, arc, corner, netlist, ports, outputs):
     lines.append(f"cload {node(arc.output)} 0 {LIGHTEST:g}")
     lines += [f"cidle_{pin.lower()} {node(pin)} 0 {LIGHTEST:g}" for pin in outputs if pin != arc.output]
 
-    control = ["set num_threads=1", f"let target = {TARGET_SLEW:g}"]
-    control += [f"let slew{k} = {slew:g}" for k, slew in enumerate(SLEWS)]
-    control.append(f"let cmax = {FIRST_PROBE:g}")
-
-    # Load search: two probes, then secant steps on the slower edge's slew.
-    control += ["let slew = slew0", f"let load = {LIGHTEST:g}", *probe(arc, corner.vdd)]
-    # The search's names must differ from the measures', since let writes to a vector of the same name in any plot.
-    control += ["let load_low = load", "let slew_low = s_got", "if slew_low > target", "  echo TOOSLOW $&slew_low", "  quit", "end"]
-    control += [f"let load = {FIRST_PROBE:g}", *probe(arc, corner.vdd), "let load_high = load", "let slew_high = s_got"]
-    for _ in range(SECANT_STEPS):
-        control += ["if abs(slew_high - target) > 1e-4 * target",
-                    "let load = load_high + (target - slew_high) * (load_high - load_low) / (slew_high - slew_low)",
-                    "let load_low = load_high", "let slew_low = slew_high",
-                    *probe(arc, corner.vdd), "let load_high = load", "let slew_high = s_got", "end"]
-    control += ["let cmax = load_high", *rounded("cmax", 3)]
-    control += [f"let load = {LIGHTEST:g}", *probe(arc, corner.vdd), "let s_light = s_got"]
-    control += ["let load = cmax", *probe(arc, corner.vdd), "let s_heavy = s_got"]
-    control += ["echo LOADSEARCH cmax=$&cmax s_light=$&s_light s_heavy=$&s_heavy"]
-    for k in range(7):
-        control += [f"let load{k} = {LIGHTEST:g} * (cmax / {LIGHTEST:g})^({k} / 6)", *rounded(f"load{k}", 4)]
-
-    control += ["foreach i 0 1 2 3 4 5 6", "foreach j 0 1 2 3 4 5 6", "setplot const", "let slew = slew$i", "let load = load$j"]
-    # Each edge is given seven times the slew that the load search predicts for its load, so that it settles
-    # and the current at the end of its window is the standing one.
-    control += point(arc, corner.vdd, "table $i $j", f"3e-10 + tr + 7 * (s_light + (target - s_light) * (load - {LIGHTEST:g}) / (cmax - {LIGHTEST:g}))")
+    control = load_search(lambda: point(arc, corner.vdd, "probe", PROBE_WINDOW))
+    control += GRID + point(arc, corner.vdd, "table $i $j", WINDOW)
     control += ["end", "end", "echo DONE"]
     return "\n".join([*lines, ".control", *control, ".endc", ".end", ""])
 
@@ -221,14 +227,7 @@ def enable_point(arc, vdd, tag, window):
         "meas tran q_on integ i(vin) from=$&t1 to=$&t1end",
         "meas tran q_off integ i(vin) from=$&t2 to=$&t3",
         f"echo RESULT {tag} slew=$&slew load=$&load " + " ".join(f"{name}=$&{name}" for name in ENABLE_NAMES),
-        "setplot const",
-        "let slew_one = {$lastplot}.s_a",
-        "let slew_two = {$lastplot}.s_b",
-        "let s_got = slew_one",
-        "if slew_two > slew_one",
-        "  let s_got = slew_two",
-        "end",
-        "destroy $lastplot",
+        *slower_slew(),
     ]
     return lines
 
@@ -305,29 +304,10 @@ def three_state_deck(cell, arc, corner, netlist, ports, inputs, outputs):
     ]
     lines += [f"cidle_{pin.lower()} {node(pin)} 0 {LIGHTEST:g}" for pin in outputs if pin != arc.output]
 
-    control = ["set num_threads=1", f"let target = {TARGET_SLEW:g}", f"let cmax = {FIRST_PROBE:g}"]
-    control += [f"let slew{k} = {slew:g}" for k, slew in enumerate(SLEWS)]
-    probe_lines = lambda: [*enable_point(arc, vdd, "probe", PROBE_WINDOW), "if s_got < 0", "  echo NOEDGE $&load", "  quit", "end"]
-    control += ["let slew = slew0", f"let load = {LIGHTEST:g}", *probe_lines()]
-    control += ["let load_low = load", "let slew_low = s_got", "if slew_low > target", "  echo TOOSLOW $&slew_low", "  quit", "end"]
-    control += [f"let load = {FIRST_PROBE:g}", *probe_lines(), "let load_high = load", "let slew_high = s_got"]
-    for _ in range(SECANT_STEPS):
-        control += ["if abs(slew_high - target) > 1e-4 * target",
-                    "let load = load_high + (target - slew_high) * (load_high - load_low) / (slew_high - slew_low)",
-                    "let load_low = load_high", "let slew_low = slew_high",
-                    *probe_lines(), "let load_high = load", "let slew_high = s_got", "end"]
-    control += ["let cmax = load_high", *rounded("cmax", 3)]
-    control += [f"let load = {LIGHTEST:g}", *probe_lines(), "let s_light = s_got"]
-    control += ["let load = cmax", *probe_lines(), "let s_heavy = s_got"]
-    control += ["echo LOADSEARCH cmax=$&cmax s_light=$&s_light s_heavy=$&s_heavy"]
-    for k in range(7):
-        control += [f"let load{k} = {LIGHTEST:g} * (cmax / {LIGHTEST:g})^({k} / 6)", *rounded(f"load{k}", 4)]
-    window = f"3e-10 + tr + 7 * (s_light + (target - s_light) * (load - {LIGHTEST:g}) / (cmax - {LIGHTEST:g}))"
-    control += ["foreach i 0 1 2 3 4 5 6", "foreach j 0 1 2 3 4 5 6", "setplot const", "let slew = slew$i", "let load = load$j"]
-    control += enable_point(arc, vdd, "enable $i $j", window)
-    control += ["end", "end"]
-    control += [f"alter rhold = {HOLD_OHMS:g}"]
-    control += ["foreach i 0 1 2 3 4 5 6", "foreach j 0 1 2 3 4 5 6", "setplot const", "let slew = slew$i", "let load = load$j"]
+    control = load_search(lambda: enable_point(arc, vdd, "probe", PROBE_WINDOW))
+    control += GRID + enable_point(arc, vdd, "enable $i $j", WINDOW)
+    control += ["end", "end", f"alter rhold = {HOLD_OHMS:g}"]
+    control += GRID
     control += disable_point(arc, vdd, "disable $i $j")
     control += ["end", "end", "echo DONE"]
     return "\n".join([*lines, ".control", *control, ".endc", ".end", ""])
