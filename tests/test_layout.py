@@ -65,7 +65,7 @@ def test_widths_are_whole_sites(tmp_path):
         (left, bottom), (right, top) = boundary[0].bounding_box()
         widths[cell.name] = round(right - left, 3)
         assert round((right - left) / 0.46, 6).is_integer() and round(top - bottom, 3) == 5.44
-    assert widths == {"fo16_buf_8": 2.76, "fo16_ebufn_8": 5.52, "fo16_inv_4": 1.38, "fo16_schmitt_2": 5.52, "fo16_tap_1": 0.46, "fo16_tie_1": 1.38}
+    assert widths == {"fo16_buf_8": 2.76, "fo16_ebufn_8": 4.6, "fo16_inv_4": 1.38, "fo16_schmitt_2": 5.52, "fo16_tap_1": 0.46, "fo16_tie_1": 1.38}
 
 
 def test_widest_fingers_draw(tmp_path):
@@ -82,7 +82,13 @@ BAD = {
     "finger_too_narrow": (5, "finger width 0.625 um"),
     "finger_too_wide": (4, "finger width 2.435 um"),
     "too_many_columns": (4, "7 columns do not fit in 1.38 um"),
-    "pad_off_gap": (7, "not on track 7"),
+    "pad_off_gap": (7, "a poly contact on track 7 comes within 0.11 um of psdm"),
+    "pad_near_diffusion": (7, "the poly contact at 0,5 is closer than 0.19 um to diffusion"),
+    "break_one_row": (5, "a break '|' in column 3 must stand in both rows"),
+    "break_on_contact": (4, "column 2 is a contact column, and a break '|' takes a gate column"),
+    "widths_for_runs": (4, "2 finger widths for 1 diffusion run"),
+    "route_too_narrow": (8, "li1 width 0.15 um is under 0.17 um"),
+    "label_off_pin": (9, "the label of Y at 0,6 is on no li1 of Y"),
     "li1_short": (0, "li1 of A runs into li1 of Y"),
     "pad_beside_other_gate": (6, "the pad of B sits beside A poly in column 1"),
 }
@@ -113,3 +119,34 @@ def test_missing_stick_file(tmp_path, capsys):
 def test_stick_reader_names_the_line():
     with pytest.raises(stick.StickError, match=r"unknown_net.stick:5: unknown net 'Q' in column 2"):
         stick.read(CASES / "unknown_net.stick")
+
+
+def boxes(cell, row, layer):
+    found = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == tuple(row.values["layers"][layer]):
+            (left, bottom), (right, top) = polygon.bounding_box()
+            found.append((round(left, 3), round(bottom, 3), round(right, 3), round(top, 3)))
+    return sorted(found)
+
+
+def test_tight_break_and_run_widths(tmp_path):
+    code, out = draw(tmp_path, "tight_break", sticks=CASES)
+    assert code == 0
+    row = generate.load_row()
+    cell = gdstk.read_gds(str(out / "tight_break.gds")).cells[0]
+    diffusion = boxes(cell, row, "diff")
+    lower = sorted(box for box in diffusion if box[3] < 2.41)
+    upper = sorted(box for box in diffusion if box[1] > 2.41)
+    assert [round(box[0] - before[2], 3) for before, box in zip(lower, lower[1:])] == [0.27]
+    assert [round(box[0] - before[2], 3) for before, box in zip(upper, upper[1:])] == [0.27]
+    assert [round(box[3] - box[1], 3) for box in lower] == [1.3, 0.65]
+    assert [round(box[3] - box[1], 3) for box in upper] == [2.0, 1.0]
+
+
+@pytest.mark.parametrize("room, fits", [(530, 2), (525, 1), (890, 3), (885, 2), (170, 1), (165, 0)])
+def test_mcon_array_fills_what_fits(room, fits):
+    """A 0.23 um met1 wire along an li1 strip whose length is the room left for mcons."""
+    li1 = (0, 0, 170, room)
+    met1 = (-30, -60, 200, room + 60)
+    assert len(generate.mcon_array(li1, met1, along_x=False)) == fits

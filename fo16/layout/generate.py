@@ -24,12 +24,22 @@ LI1_WIDTH = 170
 LI1_AROUND_LICON_END = 80
 LI1_PAD_LENGTH = 340
 MCON = 170
+MCON_PITCH = 360
 MET1_WIDTH = 230
 MET1_END = 145
 MET1_AROUND_MCON = 30
+MET1_AROUND_MCON_END = 60
 BAR_CLEARANCE = 150
 ENDCAP = 130
 DIFF_MARGIN = 135
+POLY_LICON_DIFF = 190
+POLY_LICON_PSDM = 110
+NPC_AROUND_LICON = 100
+NPC_SPACE = 270
+LEAST_WIDTH = {"poly": 150, "li1": 170, "met1": 140}
+
+# A tight break puts the contacts on either side of it a diffusion spacing apart.
+BREAK = 2 * (LICON // 2 + DIFF_AROUND_LICON) + 2 * DIFF_MARGIN
 
 
 def nm(value):
@@ -54,8 +64,14 @@ class Row:
     def track_y(self, track):
         return self.tracks__offset + track * self.tracks__pitch
 
-    def column_x(self, column):
-        return self.columns__first + column * self.columns__pitch
+
+def column_x(stick, row, column):
+    """x of a column, with every tight break before it widened to a diffusion spacing; a break column
+    itself sits halfway across its break."""
+    stretch = BREAK - 2 * row.columns__pitch
+    before = sum(1 for place in stick.breaks if place < column)
+    x = row.columns__first + column * row.columns__pitch + before * stretch
+    return x + stretch // 2 if column in stick.breaks else x
 
 
 def load_row(path=ROW_FILE):
@@ -99,15 +115,16 @@ def contact_rows(width):
     return [start + LICON // 2 + index * LICON_PITCH for index in range(count)]
 
 
-def diffusion_span(row, device):
-    if device.kind == "N":
-        return row.devices__n_bottom, row.devices__n_bottom + nm(device.width)
-    return row.devices__p_top - nm(device.width), row.devices__p_top
+def diffusion_span(row, kind, width):
+    if kind == "N":
+        return row.devices__n_bottom, row.devices__n_bottom + width
+    return row.devices__p_top - width, row.devices__p_top
 
 
 def runs(stick, device):
     """Maximal diffusion runs as (first column, last column)."""
-    found, start, columns = [], None, device.columns + [None]
+    found, start = [], None
+    columns = [None if entry == ("break", None) else entry for entry in device.columns] + [None]
     for column, entry in enumerate(columns):
         if entry and start is None:
             if entry[0] == "gate":
@@ -124,6 +141,16 @@ def runs(stick, device):
     return found
 
 
+def run_widths(stick, row, device):
+    """{column: finger width in nm} for every column of a diffusion run."""
+    found = runs(stick, device)
+    if len(device.widths) not in (1, len(found)):
+        runs_found = f"{len(found)} diffusion run" + ("" if len(found) == 1 else "s")
+        raise StickError(stick.path, device.line, f"{len(device.widths)} finger widths for {runs_found}")
+    widths = device.widths * len(found) if len(device.widths) == 1 else device.widths
+    return {column: nm(width) for (first, last), width in zip(found, widths) for column in range(first, last + 1)}
+
+
 def check_devices(stick, row):
     width = nm(stick.width)
     if width % row.site_width:
@@ -131,12 +158,12 @@ def check_devices(stick, row):
     for device in stick.rows.values():
         if device.tap:
             continue
-        finger = nm(device.width)
         room = row.devices__n_top - row.devices__n_bottom if device.kind == "N" else row.devices__p_top - row.devices__p_bottom
-        if finger % row.grid or finger < row.devices__min_contacted_width or finger > room:
-            raise StickError(stick.path, device.line, f"finger width {device.width:g} um is off the {row.grid} nm grid or outside "
-                             f"{row.devices__min_contacted_width / 1000:g} to {room / 1000:g} um")
-        if device.columns and row.column_x(len(device.columns) - 1) + LICON // 2 + DIFF_AROUND_LICON + DIFF_MARGIN > width:
+        for finger in sorted(set(run_widths(stick, row, device).values())):
+            if finger % row.grid or finger < row.devices__min_contacted_width or finger > room:
+                raise StickError(stick.path, device.line, f"finger width {finger / 1000:g} um is off the {row.grid} nm grid or outside "
+                                 f"{row.devices__min_contacted_width / 1000:g} to {room / 1000:g} um")
+        if device.columns and column_x(stick, row, len(device.columns) - 1) + LICON // 2 + DIFF_AROUND_LICON + DIFF_MARGIN > width:
             raise StickError(stick.path, device.line, f"{len(device.columns)} columns do not fit in {stick.width:g} um")
         # A contact on the far rail (a Schmitt trigger's feedback drain) is strapped across the cell to it.
         for column, entry in enumerate(device.columns):
@@ -146,20 +173,25 @@ def check_devices(stick, row):
 
 def draw_devices(stick, row, shapes):
     contacts = {}  # (kind, column): licon centres in y
+    spans = {}  # (kind, column): the diffusion's bottom and top
     for kind, device in stick.rows.items():
         if device.tap:
             continue
-        bottom, top = diffusion_span(row, device)
-        centres = [bottom + offset for offset in contact_rows(nm(device.width))]
+        widths = run_widths(stick, row, device)
+        for column, width in widths.items():
+            spans[kind, column] = diffusion_span(row, kind, width)
         for first, last in runs(stick, device):
-            left = row.column_x(first) - LICON // 2 - DIFF_AROUND_LICON
-            right = row.column_x(last) + LICON // 2 + DIFF_AROUND_LICON
+            left = column_x(stick, row, first) - LICON // 2 - DIFF_AROUND_LICON
+            right = column_x(stick, row, last) + LICON // 2 + DIFF_AROUND_LICON
+            bottom, top = spans[kind, first]
             shapes.add("diff", (left, bottom, right, top), kind)
         for column, entry in enumerate(device.columns):
-            if not entry or entry[0] == "bare":
+            if not entry or entry[0] in ("bare", "break"):
                 continue
-            x = row.column_x(column)
+            x = column_x(stick, row, column)
+            bottom, top = spans[kind, column]
             if entry[0] == "contact":
+                centres = [bottom + offset for offset in contact_rows(top - bottom)]
                 contacts[kind, column] = centres
                 for y in centres:
                     shapes.add("licon", (x - LICON // 2, y - LICON // 2, x + LICON // 2, y + LICON // 2))
@@ -176,7 +208,7 @@ def draw_devices(stick, row, shapes):
                 if not other.tap and column < len(other.columns) and other.columns[column] == entry:
                     low, high = (row.devices__n_bottom - ENDCAP, high) if kind == "P" else (low, row.devices__p_top + ENDCAP)
                 shapes.add("poly", (x - half, low, x + half, high), entry[1])
-    return contacts
+    return contacts, spans
 
 
 def tap_islands(row):
@@ -209,7 +241,7 @@ def draw_taps(stick, row, shapes):
 
 # Routes and pads
 
-def point_y(stick, row, layer, column, track, contacts, line):
+def point_y(stick, row, layer, column, track, contacts, line, spans):
     """y of a point: a track, or for poly the gate's edge (P, N) or a bar just clear of the diffusion (P-, N+),
     and for li1, met1 and mcon the contact nearest the middle of the cell (P, N)."""
     if isinstance(track, int):
@@ -220,7 +252,9 @@ def point_y(stick, row, layer, column, track, contacts, line):
     device = stick.rows[kind]
     if device.tap:
         raise StickError(stick.path, line, f"the {kind} row is a tap")
-    bottom, top = diffusion_span(row, device)
+    if (kind, column) not in spans:
+        raise StickError(stick.path, line, f"column {column} has no diffusion in the {kind} row")
+    bottom, top = spans[kind, column]
     if layer == "poly":
         entry = device.columns[column] if column < len(device.columns) else None
         if track in ("P", "N") and (not entry or entry[0] != "gate"):
@@ -234,17 +268,23 @@ def point_y(stick, row, layer, column, track, contacts, line):
     return contacts[kind, column][0] if kind == "P" else contacts[kind, column][-1]
 
 
-def draw_routes(stick, row, shapes, contacts):
+def draw_routes(stick, row, shapes, contacts, spans):
     width = nm(stick.width)
     for route in stick.routes:
         half = {"poly": row.devices__length // 2, "li1": LI1_WIDTH // 2, "met1": MET1_WIDTH // 2}[route.layer]
         end = MET1_END if route.layer == "met1" else half
+        if route.width is not None:
+            drawn = nm(route.width)
+            if drawn < LEAST_WIDTH[route.layer] or drawn % (2 * row.grid):
+                raise StickError(stick.path, route.line, f"{route.layer} width {route.width:g} um is under "
+                                 f"{LEAST_WIDTH[route.layer] / 1000:g} um or off the {2 * row.grid} nm grid")
+            half = drawn // 2
         points = []
         for column, track in route.points:
-            x = row.column_x(column)
+            x = column_x(stick, row, column)
             if x + half > width:
                 raise StickError(stick.path, route.line, f"column {column} is outside the cell")
-            points.append((x, point_y(stick, row, route.layer, column, track, contacts, route.line)))
+            points.append((x, point_y(stick, row, route.layer, column, track, contacts, route.line, spans)))
         for (x1, y1), (x2, y2) in zip(points, points[1:]):
             if y1 == y2:
                 box = (min(x1, x2) - end, y1 - half, max(x1, x2) + end, y1 + half)
@@ -253,29 +293,72 @@ def draw_routes(stick, row, shapes, contacts):
             shapes.add(route.layer, box, route.net)
 
     for pad in stick.pads:
-        if pad.track != row.gap__track:
-            raise StickError(stick.path, pad.line, f"a poly contact sits on the gap track {row.gap__track}, not on track {pad.track}")
-        x, y = row.column_x(pad.column), row.track_y(pad.track)
+        if not 0 <= pad.track < row.tracks__count:
+            raise StickError(stick.path, pad.line, f"track {pad.track} is outside the row's {row.tracks__count} tracks")
+        x, y = column_x(stick, row, pad.column), row.track_y(pad.track)
         if x + LI1_PAD_LENGTH // 2 > width:
             raise StickError(stick.path, pad.line, f"column {pad.column} is outside the cell")
-        shapes.add("licon", (x - LICON // 2, y - LICON // 2, x + LICON // 2, y + LICON // 2))
+        licon = (x - LICON // 2, y - LICON // 2, x + LICON // 2, y + LICON // 2)
+
+        # licon.9 keeps a poly contact off psdm, which starts at the implant split.
+        if licon[3] + POLY_LICON_PSDM > row.wells__implant_split:
+            raise StickError(stick.path, pad.line, f"a poly contact on track {pad.track} comes within "
+                             f"{POLY_LICON_PSDM / 1000:g} um of psdm; pads sit on track {row.gap__track} or below")
+        if any(distance(licon, box) < POLY_LICON_DIFF for box in shapes.of("diff", "N") + shapes.of("diff", "P")):
+            raise StickError(stick.path, pad.line, f"the poly contact at {pad.column},{pad.track} is closer than "
+                             f"{POLY_LICON_DIFF / 1000:g} um to diffusion (licon.14)")
+        shapes.add("licon", licon)
         reach_x, reach_y = LICON // 2 + POLY_AROUND_LICON, LICON // 2 + POLY_AROUND_LICON_END
         left, right = x - reach_x, x + reach_x
 
         # A pad beside a gate of its own net grows onto it, which leaves no notch between them.
         for side in (-1, 1):
-            beside = row.column_x(pad.column + side)
+            beside = column_x(stick, row, pad.column + side)
             for net in shapes.nets("poly"):
                 for box in shapes.of("poly", net):
-                    if (box[0] + box[2]) // 2 == beside and box[1] < y + reach_y and box[3] > y - reach_y:
+                    upright = box[2] - box[0] == row.devices__length
+                    if upright and (box[0] + box[2]) // 2 == beside and box[1] < y + reach_y and box[3] > y - reach_y:
                         if net != pad.net:
                             raise StickError(stick.path, pad.line, f"the pad of {pad.net} sits beside {net} poly in column {pad.column + side}")
                         left, right = min(left, beside), max(right, beside)
         shapes.add("poly", (left, y - reach_y, right, y + reach_y), pad.net)
-        shapes.add("li1", (x - LI1_PAD_LENGTH // 2, y - LI1_WIDTH // 2, x + LI1_PAD_LENGTH // 2, y + LI1_WIDTH // 2), pad.net)
-    if stick.pads:
-        y = row.track_y(row.gap__track)
-        shapes.add("npc", (0, y - row.gap__npc_half_height, width, y + row.gap__npc_half_height))
+        if pad.tall:
+            shapes.add("li1", (x - LI1_WIDTH // 2, y - LI1_PAD_LENGTH // 2, x + LI1_WIDTH // 2, y + LI1_PAD_LENGTH // 2), pad.net)
+        else:
+            shapes.add("li1", (x - LI1_PAD_LENGTH // 2, y - LI1_WIDTH // 2, x + LI1_PAD_LENGTH // 2, y + LI1_WIDTH // 2), pad.net)
+    draw_npc(stick, row, shapes)
+
+
+def draw_npc(stick, row, shapes):
+    """A band of npc across the cell on the gap track, and under each pad off it a strip that reaches the
+    band, so that no two pieces of npc stand closer than npc.2 allows."""
+    if not stick.pads:
+        return
+    width = nm(stick.width)
+    y = row.track_y(row.gap__track)
+    band = (0, y - row.gap__npc_half_height, width, y + row.gap__npc_half_height)
+    strips = []
+    for pad in stick.pads:
+        if pad.track == row.gap__track:
+            continue
+        x, low = column_x(stick, row, pad.column), row.track_y(pad.track) - LICON // 2 - NPC_AROUND_LICON
+        strips.append([x - LICON // 2 - NPC_AROUND_LICON, min(low, band[1]), x + LICON // 2 + NPC_AROUND_LICON, band[1]])
+    strips.sort()
+    joined = []
+    for strip in strips:
+        if joined and strip[0] - joined[-1][2] < NPC_SPACE:
+            joined[-1] = [joined[-1][0], min(joined[-1][1], strip[1]), max(joined[-1][2], strip[2]), band[1]]
+        else:
+            joined.append(strip)
+    shapes.add("npc", band)
+    for strip in joined:
+        shapes.add("npc", tuple(strip))
+
+
+def distance(first, second):
+    dx = max(0, first[0] - second[2], second[0] - first[2])
+    dy = max(0, first[1] - second[3], second[1] - first[3])
+    return (dx * dx + dy * dy) ** 0.5
 
 
 def inside(box, boxes, margin=0):
@@ -284,16 +367,63 @@ def inside(box, boxes, margin=0):
                for other in boxes)
 
 
-def draw_vias(stick, row, shapes, contacts):
-    """mcons between li1 and met1, each on li1 and met1 of its own net."""
+def mcon_array(li1, met1, along_x):
+    """Centres of as many mcons as fit inside a box of li1 and a box of met1, with met1's end enclosure
+    along x or along y."""
+    ends = (MET1_AROUND_MCON_END, MET1_AROUND_MCON) if along_x else (MET1_AROUND_MCON, MET1_AROUND_MCON_END)
+    left, right = max(li1[0], met1[0] + ends[0]), min(li1[2], met1[2] - ends[0])
+    bottom, top = max(li1[1], met1[1] + ends[1]), min(li1[3], met1[3] - ends[1])
+    centres = []
+    for low, high in ((left, right), (bottom, top)):
+        count = (high - low - MCON) // MCON_PITCH + 1 if high - low >= MCON else 0
+        start = (low + high - (count - 1) * MCON_PITCH) // 2 // 5 * 5
+        centres.append([start + index * MCON_PITCH for index in range(count)])
+    return [(x, y) for x in centres[0] for y in centres[1]]
+
+
+def joined(boxes):
+    """Boxes of one net, with any two that share their extent across and overlap along joined into one."""
+    found = [list(box) for box in boxes]
+    merging = True
+    while merging:
+        merging = False
+        for first in range(len(found)):
+            for second in range(first + 1, len(found)):
+                a, b = found[first], found[second]
+                upright = a[0] == b[0] and a[2] == b[2] and a[1] <= b[3] and b[1] <= a[3]
+                level = a[1] == b[1] and a[3] == b[3] and a[0] <= b[2] and b[0] <= a[2]
+                if upright or level:
+                    found[first] = [min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3])]
+                    del found[second]
+                    merging = True
+                    break
+            if merging:
+                break
+    return [tuple(box) for box in found]
+
+
+def draw_vias(stick, row, shapes, contacts, spans):
+    """mcons between li1 and met1 of one net: at each point, as many as fit in the li1 and met1 that hold it."""
     for via in stick.vias:
-        x, y = row.column_x(via.column), point_y(stick, row, "mcon", via.column, via.track, contacts, via.line)
-        box = (x - MCON // 2, y - MCON // 2, x + MCON // 2, y + MCON // 2)
-        if not inside(box, shapes.of("li1", via.net)):
+        x = column_x(stick, row, via.column)
+        y = point_y(stick, row, "mcon", via.column, via.track, contacts, via.line, spans)
+        li1 = [box for box in joined(shapes.of("li1", via.net)) if box[0] <= x <= box[2] and box[1] <= y <= box[3]]
+        met1 = [box for box in joined(shapes.of("met1", via.net)) if box[0] <= x <= box[2] and box[1] <= y <= box[3]]
+        if not li1:
             raise StickError(stick.path, via.line, f"the mcon of {via.net} at {via.column},{via.track} has no li1 of its net around it")
-        if not inside(box, shapes.of("met1", via.net), MET1_AROUND_MCON):
+        if not met1:
             raise StickError(stick.path, via.line, f"the mcon of {via.net} at {via.column},{via.track} has no met1 of its net around it")
-        shapes.add("mcon", box)
+        best = []
+        for low in li1:
+            for high in met1:
+                for along_x in (True, False):
+                    found = mcon_array(low, high, along_x)
+                    if len(found) > len(best):
+                        best = found
+        if not best:
+            raise StickError(stick.path, via.line, f"no mcon of {via.net} fits at {via.column},{via.track}")
+        for cx, cy in best:
+            shapes.add("mcon", (cx - MCON // 2, cy - MCON // 2, cx + MCON // 2, cy + MCON // 2))
 
 
 def check_shorts(stick, shapes):
@@ -333,16 +463,28 @@ def draw_row(stick, row, shapes):
             shapes.add(name, (0, bottom, width, top))
 
 
-def labels(stick, row, shapes, cell, has_devices):
+def labels(stick, row, shapes, cell, has_devices, contacts, spans):
     width = nm(stick.width)
+    placed = {}
+    for item in stick.labels:
+        x = column_x(stick, row, item.column)
+        placed.setdefault(item.net, []).append((x, point_y(stick, row, "li1", item.column, item.track, contacts, item.line, spans), item))
     for net in stick.pins:
         boxes = shapes.of("li1", net)
         if not boxes:
             raise StickError(stick.path, 0, f"the pin {net} has no li1")
         for polygon in merged(boxes, row, "li1_pin"):
             cell.add(polygon)
-            inside = max(polygon_boxes(polygon, boxes), key=lambda box: ((box[2] - box[0]) * (box[3] - box[1]), -box[0], -box[1]))
-            cell.add(gdstk.Label(net, ((inside[0] + inside[2]) / 2000, (inside[1] + inside[3]) / 2000), **texttype(row, "li1_label")))
+            chosen = [(x, y) for x, y, _ in placed.get(net, []) if polygon.contain((x / 1000, y / 1000))]
+            if chosen:
+                where = chosen[0]
+            else:
+                inside = max(polygon_boxes(polygon, boxes), key=lambda box: ((box[2] - box[0]) * (box[3] - box[1]), -box[0], -box[1]))
+                where = ((inside[0] + inside[2]) // 2, (inside[1] + inside[3]) // 2)
+            cell.add(gdstk.Label(net, (where[0] / 1000, where[1] / 1000), **texttype(row, "li1_label")))
+        for x, y, item in placed.get(net, []):
+            if not any(polygon.contain((x / 1000, y / 1000)) for polygon in merged(boxes, row, "li1_pin")):
+                raise StickError(stick.path, item.line, f"the label of {net} at {item.column},{item.track} is on no li1 of {net}")
     for net, y in (("VGND", 0), ("VPWR", row.height)):
         for polygon in merged(shapes.of("met1", net), row, "met1_pin"):
             cell.add(polygon)
@@ -375,11 +517,11 @@ def build(stick, row):
     check_devices(stick, row)
     shapes = Shapes()
     has_devices = any(not device.tap and device.columns for device in stick.rows.values())
-    contacts = draw_devices(stick, row, shapes)
+    contacts, spans = draw_devices(stick, row, shapes)
     draw_taps(stick, row, shapes)
-    draw_routes(stick, row, shapes, contacts)
+    draw_routes(stick, row, shapes, contacts, spans)
     draw_row(stick, row, shapes)
-    draw_vias(stick, row, shapes, contacts)
+    draw_vias(stick, row, shapes, contacts, spans)
     check_shorts(stick, shapes)
 
     cell = gdstk.Cell(stick.name)
@@ -387,7 +529,7 @@ def build(stick, row):
         boxes = [box for net in sorted(shapes.boxes.get(layer, {}), key=lambda net: net or "") for box in shapes.of(layer, net)]
         for polygon in merged(boxes, row, layer):
             cell.add(polygon)
-    labels(stick, row, shapes, cell, has_devices)
+    labels(stick, row, shapes, cell, has_devices, contacts, spans)
     return cell
 
 

@@ -5,7 +5,7 @@ import re
 from pathlib import Path
 
 RAILS = ("VPWR", "VGND")
-DIRECTIVES = ("cell", "width", "pins", "nets", "P", "N", "poly", "pad", "li1", "met1", "mcon")
+DIRECTIVES = ("cell", "width", "pins", "nets", "P", "N", "poly", "pad", "li1", "met1", "mcon", "label")
 TRACK_WORDS = ("P", "N", "P-", "N+")
 
 
@@ -20,8 +20,8 @@ class StickError(Exception):
 @dataclasses.dataclass
 class DeviceRow:
     kind: str  # "P" or "N"
-    width: float  # finger width in um; 0 for a tap row
-    columns: list  # per column: ("contact", net), ("bare", None), ("gate", net) or None
+    widths: list  # finger width in um of each diffusion run, or one for all; empty for a tap row
+    columns: list  # per column: ("contact", net), ("bare", None), ("gate", net), ("break", None) or None
     tap: bool
     line: int
 
@@ -32,6 +32,7 @@ class Route:
     net: str
     points: list  # (column, track), where a track may be "P" or "N"
     line: int
+    width: float = None  # um; None for the layer's usual width
 
 
 @dataclasses.dataclass
@@ -40,6 +41,7 @@ class Pad:
     column: int
     track: int
     line: int
+    tall: bool = False  # li1 drawn up the column rather than along the track
 
 
 @dataclasses.dataclass
@@ -54,6 +56,12 @@ class Stick:
     routes: list
     pads: list
     vias: list
+    labels: list = dataclasses.field(default_factory=list)
+
+    @property
+    def breaks(self):
+        """Gate columns that hold a tight diffusion break in both rows."""
+        return sorted(column for column, entry in enumerate(self.rows["P"].columns) if entry == ("break", None))
 
     def known(self, net):
         return net in RAILS or net in self.pins or net in self.nets
@@ -79,15 +87,19 @@ def _point(path, line, word):
 
 def _device_row(path, line, kind, words):
     if words == ["tap"]:
-        return DeviceRow(kind, 0.0, [], True, line)
+        return DeviceRow(kind, [], [], True, line)
     if len(words) < 2:
         raise StickError(path, line, f"the {kind} row needs a finger width and its columns")
-    width = _number(path, line, words[0], "finger width")
+    widths = [_number(path, line, word, "finger width") for word in words[0].split(",")]
     columns = []
     for index, word in enumerate(words[1:]):
         gate = re.fullmatch(r"\[(\w+)\]", word)
         if word == "-":
             columns.append(None)
+        elif word == "|":
+            if index % 2 == 0:
+                raise StickError(path, line, f"column {index} is a contact column, and a break '|' takes a gate column")
+            columns.append(("break", None))
         elif word == "~" and index % 2 == 0:
             columns.append(("bare", None))
         elif index % 2 == 0:
@@ -100,7 +112,7 @@ def _device_row(path, line, kind, words):
             if not gate:
                 raise StickError(path, line, f"column {index} is a gate column, and holds '{word}' (write gates as [NET])")
             columns.append(("gate", gate[1]))
-    return DeviceRow(kind, width, columns, False, line)
+    return DeviceRow(kind, widths, columns, False, line)
 
 
 def read(path):
@@ -113,7 +125,7 @@ def read(path):
 
     name = width = None
     width_line = last = 0
-    pins, nets, rows, routes, pads, vias = [], [], {}, [], [], []
+    pins, nets, rows, routes, pads, vias, labels = [], [], {}, [], [], [], []
     for number, raw in enumerate(text.splitlines(), 1):
         words = raw.split("#", 1)[0].split()
         if not words:
@@ -146,20 +158,25 @@ def read(path):
                 raise StickError(path, number, f"a second {head} row")
             rows[head] = _device_row(path, number, head, rest)
         elif head in ("poly", "li1", "met1"):
+            drawn = None
+            if rest and re.fullmatch(r"[0-9.]+", rest[0]):
+                drawn = _number(path, number, rest[0], f"{head} width")
+                rest = rest[1:]
             if len(rest) < 3:
-                raise StickError(path, number, f"'{head} NET POINT POINT ...' needs a net and two points or more")
+                raise StickError(path, number, f"'{head} [WIDTH] NET POINT POINT ...' needs a net and two points or more")
             points = [_point(path, number, word) for word in rest[1:]]
             for (c1, t1), (c2, t2) in zip(points, points[1:]):
                 if c1 != c2 and t1 != t2:
                     raise StickError(path, number, f"{head} segment {c1},{t1} to {c2},{t2} is neither across nor up")
-            routes.append(Route(head, rest[0], points, number))
-        elif head in ("pad", "mcon"):
-            if len(rest) != 2:
-                raise StickError(path, number, f"'{head} NET COLUMN,TRACK'")
+            routes.append(Route(head, rest[0], points, number, drawn))
+        elif head in ("pad", "mcon", "label"):
+            tall = head == "pad" and rest[2:] == ["tall"]
+            if len(rest) != 2 + tall:
+                raise StickError(path, number, f"'{head} NET COLUMN,TRACK'" + (" [tall]" if head == "pad" else ""))
             column, track = _point(path, number, rest[1])
-            if head == "pad" and not isinstance(track, int):
-                raise StickError(path, number, "a pad sits on a numbered track")
-            (pads if head == "pad" else vias).append(Pad(rest[0], column, track, number))
+            if head in ("pad", "label") and not isinstance(track, int):
+                raise StickError(path, number, f"a {head} sits on a numbered track")
+            {"pad": pads, "mcon": vias, "label": labels}[head].append(Pad(rest[0], column, track, number, tall))
 
     if name is None:
         raise StickError(path, 0, "no 'cell NAME' line")
@@ -168,13 +185,23 @@ def read(path):
     for kind in ("P", "N"):
         if kind not in rows:
             raise StickError(path, last, f"no {kind} device row before the end of the file")
-    stick = Stick(path, name, width, width_line, pins, nets, rows, routes, pads, vias)
+    stick = Stick(path, name, width, width_line, pins, nets, rows, routes, pads, vias, labels)
+
+    # A tight break spans both rows, since it moves every column after it.
+    if not any(row.tap for row in rows.values()):
+        for column in range(max(len(rows["P"].columns), len(rows["N"].columns))):
+            ends = [row.columns[column] == ("break", None) if column < len(row.columns) else False for row in rows.values()]
+            if any(ends) and not all(ends):
+                raise StickError(path, rows["N"].line, f"a break '|' in column {column} must stand in both rows")
 
     for row in rows.values():
         for column, entry in enumerate(row.columns):
             if entry and entry[1] is not None and not stick.known(entry[1]):
                 raise StickError(path, row.line, f"unknown net '{entry[1]}' in column {column}")
-    for item in [*routes, *pads, *vias]:
+    for item in [*routes, *pads, *vias, *labels]:
         if not stick.known(item.net):
             raise StickError(path, item.line, f"unknown net '{item.net}'")
+    for item in labels:
+        if item.net not in pins:
+            raise StickError(path, item.line, f"a label places a pin, and {item.net} is no pin")
     return stick
