@@ -10,16 +10,16 @@ XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=2 l=0.15
 
 .SUBCKT fo16_buf_8 A VGND VNB VPB VPWR X
 *.PININFO A:I VGND:B VNB:B VPB:B VPWR:B X:O
-XNM mid A VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
-XPM mid A VPWR VPB sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XNX0 X mid VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
-XNX1 X mid VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
-XNX2 X mid VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
-XNX3 X mid VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
-XPX0 X mid VPWR VPB sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XPX1 X mid VPWR VPB sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XPX2 X mid VPWR VPB sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XPX3 X mid VPWR VPB sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XNM mid A VGND VNB sky130_fd_pr__nfet_01v8 w=1.28 l=0.15
+XPM mid A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.95 l=0.15
+XNX0 X mid VGND VNB sky130_fd_pr__nfet_01v8 w=1.28 l=0.15
+XNX1 X mid VGND VNB sky130_fd_pr__nfet_01v8 w=1.28 l=0.15
+XNX2 X mid VGND VNB sky130_fd_pr__nfet_01v8 w=1.28 l=0.15
+XNX3 X mid VGND VNB sky130_fd_pr__nfet_01v8 w=1.28 l=0.15
+XPX0 X mid VPWR VPB sky130_fd_pr__pfet_01v8 w=1.95 l=0.15
+XPX1 X mid VPWR VPB sky130_fd_pr__pfet_01v8 w=1.95 l=0.15
+XPX2 X mid VPWR VPB sky130_fd_pr__pfet_01v8 w=1.95 l=0.15
+XPX3 X mid VPWR VPB sky130_fd_pr__pfet_01v8 w=1.95 l=0.15
 .ENDS fo16_buf_8
 
 .SUBCKT fo16_ebufn_8 A TE_B VGND VNB VPB VPWR Z
@@ -29,15 +29,15 @@ XPZ1 Z pg VPWR VPB sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XNZ0 Z ng VGND VNB sky130_fd_pr__nfet_01v8 w=1.1 l=0.15
 XNZ1 Z ng VGND VNB sky130_fd_pr__nfet_01v8 w=1.1 l=0.15
 XPTE TE TE_B VPWR VPB sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XNTE TE TE_B VGND VNB sky130_fd_pr__nfet_01v8 w=1.1 l=0.15
+XNTE TE TE_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XPNOR0 nor_p TE_B VPWR VPB sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XPNOR1 ng A nor_p VPB sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XNNOR0 ng TE_B VGND VNB sky130_fd_pr__nfet_01v8 w=1.1 l=0.15
-XNNOR1 ng A VGND VNB sky130_fd_pr__nfet_01v8 w=1.1 l=0.15
-XPNAND0 pg A VPWR VPB sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XPNAND1 pg TE VPWR VPB sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XNNAND0 nand_n A VGND VNB sky130_fd_pr__nfet_01v8 w=1.1 l=0.15
-XNNAND1 pg TE nand_n VNB sky130_fd_pr__nfet_01v8 w=1.1 l=0.15
+XNNOR0 ng TE_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNNOR1 ng A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XPNAND0 pg A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XPNAND1 pg TE VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XNNAND0 nand_n TE VGND VNB sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
+XNNAND1 pg A nand_n VNB sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
 .ENDS fo16_ebufn_8
 
 .SUBCKT fo16_schmitt_2 A VGND VNB VPB VPWR X

@@ -2,14 +2,14 @@
 
 .SUBCKT fo16_buf_8 A VGND VNB VPB VPWR X
 *.PININFO A:I VGND:B VNB:B VPB:B VPWR:B X:O
-XNM mid A VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
-XPM mid A VPWR VPB sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XNX0 X mid VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
-XNX1 X mid VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
-XNX2 X mid VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
-XNX3 X mid VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
-XPX0 X mid VPWR VPB sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XPX1 X mid VPWR VPB sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XPX2 X mid VPWR VPB sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XPX3 X mid VPWR VPB sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XNM mid A VGND VNB sky130_fd_pr__nfet_01v8 w=1.28 l=0.15
+XPM mid A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.95 l=0.15
+XNX0 X mid VGND VNB sky130_fd_pr__nfet_01v8 w=1.28 l=0.15
+XNX1 X mid VGND VNB sky130_fd_pr__nfet_01v8 w=1.28 l=0.15
+XNX2 X mid VGND VNB sky130_fd_pr__nfet_01v8 w=1.28 l=0.15
+XNX3 X mid VGND VNB sky130_fd_pr__nfet_01v8 w=1.28 l=0.15
+XPX0 X mid VPWR VPB sky130_fd_pr__pfet_01v8 w=1.95 l=0.15
+XPX1 X mid VPWR VPB sky130_fd_pr__pfet_01v8 w=1.95 l=0.15
+XPX2 X mid VPWR VPB sky130_fd_pr__pfet_01v8 w=1.95 l=0.15
+XPX3 X mid VPWR VPB sky130_fd_pr__pfet_01v8 w=1.95 l=0.15
 .ENDS fo16_buf_8

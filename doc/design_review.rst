@@ -73,8 +73,8 @@ Findings of the review of the plan
    * - 12
      - fo16_inv_4 can't reach the hd inv_4's 6.256 um2, because the kit's widths need two gates in this row.
      - minor
-     - The stretch row allows 7.51 um2, three sites.
-     - fo16_inv_4 is three sites, 7.5072 um2 by signoff's lvs figure. The stretch row itself measures the layout's bounding box (row I).
+     - The area goal for fo16_inv_4 allows 7.51 um2, three sites.
+     - signoff's goals check: fo16_inv_4 is three sites, 7.5072 um2 by its lvs figure.
    * - 13
      - The rails bench on a tap or fill cell reads only the leakage that Magic extracts, and Magic extracts no well junction there.
      - minor
@@ -168,5 +168,45 @@ These were not part of a review. They were found by reading the kit's Magic rule
    * - I
      - signoff's spec row ``area_inv_4`` measures the bounding box of every layer (11.264 um2 with the nwell overhang and half rails), while its lvs figure for the same cell is the 7.5072 um2 boundary.
      - minor
-     - None in the design: the stretch row gates nothing, and the boundary area is the one set beside the kit.
-     - The note on every signoff run.
+     - The locked limits now hold goals on the boundary area in place of the stretch rows (row R4).
+     - signoff's goals check on every run.
+
+Review of the first cells
+-------------------------
+
+After the first six cells landed, their GDS was measured and rendered beside the kit's buf_8 and ebufn_8. These findings redrew fo16_buf_8, fo16_ebufn_8, fo16_schmitt_2 and fo16_tie_1, and changed the stick format (per-run finger widths, tight breaks, route widths, pads below the gap track, mcon arrays and placed labels, in "Stick diagrams").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Input pins were single 0.34 x 0.17 um li1 pads on one track, and inner met1 blocked up to 95% of a track. fo16_ebufn_8's A and TE_B had no crossing of the routing tracks that could take an mcon, and eight of eleven signal pins had fewer than two.
+     - major
+     - Every signal pin gives two or more landing points, each an mcon on a crossing of the tracks with room for the L1M1 pad and a met1 wire out to a side of the cell (the rule in ``fo16/row.toml``). Straps are widened or carried along a track to reach the vertical tracks. Inner met1 is left only where li1 and poly can't carry the net: fo16_buf_8's mid, and fo16_ebufn_8's ng and TE, each along one track that no pin needs.
+     - ``tests/test_access.py`` measures every pin of every cell from its GDS, and holds a case with one landing point that must fail and one with two that must pass. The routed bank comes next.
+   * - R2
+     - fo16_ebufn_8 joined li1 to met1 through one mcon at each of its six inner connections, three of them with room for a second, and fo16_buf_8's mid had one mcon.
+     - major
+     - Each ``mcon`` in a stick file draws the largest array at the kit's 0.36 um pitch that fits where the net's li1 and met1 overlap, and the inner met1 is drawn along the li1 so that two or more fit. Every inner connection of the redrawn cells holds two or more.
+     - ``tests/test_access.py`` counts the mcons of every connection against the largest array that fits, and ``tests/test_layout.py`` holds the array's limits (0.53 um of room gives two, 0.525 um one).
+   * - R3
+     - Extraction with capacitance only left out the resistance of poly, li1 and contacts. On the first cells at tt, rc extraction added 10 to 16% to the delays.
+     - major
+     - ``parasitics = "rc"`` for the whole library. Magic's resistance extraction runs on every cell, fo16_tap_1 included, whose netlist has no resistor and is the same as with "c". fo16_buf_8's second-stage gates sit on one 0.72 um poly bar fed at two contacts, with mid taken off the first stage's drain straps on met1. fo16_ebufn_8's output strap is 0.35 um wide over its whole length. Both cells widen their supply straps where there is room, because most of what rc adds to a rising edge is in those straps. At tt the rc netlists add 11.3% and 10.1% to fo16_buf_8's rise and fall and 11.1% and 7.7% to fo16_ebufn_8's, against 11.4% and 11.6% for fo16_inv_4, which has no long wire.
+     - signoff's arcs check on the rc netlists at tt and ss. The before and after delays, and the runs that made them, are in "Characterisation", section Wire resistance.
+   * - R4
+     - The area stretch rows read the bounding box of every layer, not the boundary that the kit's area gives, so they could never be met. fo16_ebufn_8 was 12 sites, 30.03 um2, against the kit's 26.275 um2.
+     - minor
+     - Area goals on the boundary, binding, in the locked limits. fo16_ebufn_8 is redrawn in ten sites (25.024 um2) with three diffusion runs, each sized on its own, and two tight breaks.
+     - signoff's goals check: fo16_inv_4 7.5072, fo16_buf_8 15.014 and fo16_ebufn_8 25.024 um2.
+   * - C2
+     - The new fo16_ebufn_8 goal failed at 30.029 um2 with no pending row, so every landing would have ended SIGNOFF FAIL until the cell was redrawn.
+     - major
+     - The commit that synced the locked limits added the pending row with the measured area, and the commit that lands the ten-site cell removes it.
+     - signoff's goals check on every run.

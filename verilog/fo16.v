@@ -15,7 +15,7 @@ module fo16_inv_4 (A, Y
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.083, 0.056);
+        (A => Y) = (0.088, 0.061);
     endspecify
 endmodule
 `endcelldefine
@@ -37,7 +37,7 @@ module fo16_buf_8 (A, X
     assign X = A;
 
     specify
-        (A => X) = (0.124, 0.152);
+        (A => X) = (0.137, 0.169);
     endspecify
 endmodule
 `endcelldefine
@@ -60,8 +60,8 @@ module fo16_ebufn_8 (A, TE_B, Z
     assign Z = (TE_B) ? 1'bz : (A);
 
     specify
-        (A => Z) = (0.121, 0.132);
-        (TE_B => Z) = (0.166, 0.139, 0.060, 0.166, 0.098, 0.139);
+        (A => Z) = (0.141, 0.137);
+        (TE_B => Z) = (0.183, 0.148, 0.089, 0.183, 0.145, 0.148);
     endspecify
 endmodule
 `endcelldefine
@@ -83,7 +83,7 @@ module fo16_schmitt_2 (A, X
     assign X = A;
 
     specify
-        (A => X) = (0.191, 0.244);
+        (A => X) = (0.209, 0.264);
     endspecify
 endmodule
 `endcelldefine

@@ -15,7 +15,7 @@ module fo16_buf_8 (A, X
     assign X = A;
 
     specify
-        (A => X) = (0.124, 0.152);
+        (A => X) = (0.137, 0.169);
     endspecify
 endmodule
 `endcelldefine

@@ -16,8 +16,8 @@ module fo16_ebufn_8 (A, TE_B, Z
     assign Z = (TE_B) ? 1'bz : (A);
 
     specify
-        (A => Z) = (0.121, 0.132);
-        (TE_B => Z) = (0.166, 0.139, 0.060, 0.166, 0.098, 0.139);
+        (A => Z) = (0.141, 0.137);
+        (TE_B => Z) = (0.183, 0.148, 0.089, 0.183, 0.145, 0.148);
     endspecify
 endmodule
 `endcelldefine

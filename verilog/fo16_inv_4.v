@@ -15,7 +15,7 @@ module fo16_inv_4 (A, Y
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.083, 0.056);
+        (A => Y) = (0.088, 0.061);
     endspecify
 endmodule
 `endcelldefine

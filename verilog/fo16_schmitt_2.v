@@ -15,7 +15,7 @@ module fo16_schmitt_2 (A, X
     assign X = A;
 
     specify
-        (A => X) = (0.191, 0.244);
+        (A => X) = (0.209, 0.264);
     endspecify
 endmodule
 `endcelldefine

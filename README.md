@@ -45,29 +45,31 @@ The schematics in `fo16/schematics/cells.py` are turned into Hdl21 modules on th
 |---|---|---|---|---|
 | fo16_inv_4 | Y = !A | 1.38 | 7.5072 | sky130_fd_sc_hd__inv_4 |
 | fo16_buf_8 | X = A | 2.76 | 15.0144 | sky130_fd_sc_hd__buf_8 |
-| fo16_ebufn_8 | Z = A while TE_B is low, else high impedance | 5.52 | 30.0288 | sky130_fd_sc_hd__ebufn_8 |
+| fo16_ebufn_8 | Z = A while TE_B is low, else high impedance | 4.60 | 25.024 | sky130_fd_sc_hd__ebufn_8 |
 | fo16_schmitt_2 | X = A, with hysteresis | 5.52 | 30.0288 | none in the kit's hd library |
 | fo16_tie_1 | HI = 1, LO = 0 | 1.38 | 7.5072 | sky130_fd_sc_hd__conb_1 |
 | fo16_tap_1 | ties VPB to VPWR and VNB to VGND | 0.46 | 2.5024 | sky130_fd_sc_hd__tapvpwrvgnd_1 |
 
-The areas are the lvs figures of `signoff run signoff/fo16.toml` in CI. fo16_inv_4 has two fingers on each side, 1.30 um n and 2.00 um p, so its total widths equal the kit's inv_4. fo16_buf_8 has one such finger in its first stage and four in its second, the kit's buf_8 widths in the kit's buf_8 area. Its first stage reaches the second stage's gates over met1, which leaves the input pad free. fo16_tie_1 is a cross-coupled pair: HI drives the nfet's gate and LO the pfet's, so no gate is tied to a rail. fo16_tap_1 has no logic and is judged by the rails bench (`benches/rails.sp`), which holds its supply current to 1 nA at each corner. Magic extracts no well junction in a tap cell, so the bench sees a rail short or a stray device but nothing of the wells' own leakage.
+The areas are the lvs figures of `signoff run signoff/fo16.toml` in CI, and signoff holds the three drivers to the kit's areas as goals (fo16_inv_4 to three sites, because the kit's inv_4 widths need two gates in this row). fo16_inv_4 has two fingers on each side, 1.30 um n and 2.00 um p, so its total widths equal the kit's inv_4. fo16_buf_8 has one finger of 1.28 um n and 1.95 um p in its first stage and four in its second, 5.12 and 7.80 um against the kit's 5.2 and 8.0. The fingers are a little short of the kit's so that li1 can pass between the diffusions on tracks 5 and 8, around the input's landing points. The first stage reaches the second stage's gate bar over met1, because the output straps cross the gap in between. fo16_tie_1 is a cross-coupled pair: HI drives the nfet's gate and LO the pfet's, so no gate is tied to a rail. fo16_tap_1 has no logic and is judged by the rails bench (`benches/rails.sp`), which holds its supply current to 1 nA at each corner. Magic extracts no well junction in a tap cell, so the bench sees a rail short or a stray device but nothing of the wells' own leakage.
 
-fo16_ebufn_8 is not a stacked tri-state driver like the kit's ebufn_8. A NAND of A and TE drives the output pfet and a NOR of A and TE_B the output nfet, so each output device stands alone: 4.0 um of pfet and 2.2 um of nfet, which drive about as hard as the kit's two stacks of 8 and 5.2 um. Every nfet in the cell is 1.10 um, so that the output's two gate nets can be carried past each other between the diffusions. It takes twelve sites, 14% more than the kit's cell, because its three diffusion runs need two breaks.
+fo16_ebufn_8 is not a stacked tri-state driver like the kit's ebufn_8. A NAND of A and TE drives the output pfet and a NOR of A and TE_B the output nfet, so each output device stands alone: 4.0 um of pfet and 2.2 um of nfet, which drive about as hard as the kit's two stacks of 8 and 5.2 um. It has three diffusion runs, each with its own finger widths: the output stage (2.00 um p, 1.10 um n), the NAND (1.00 and 0.75 um) and the NOR with the enable inverter (2.00 and 0.65 um). Two tight breaks between them fit the cell in ten sites, 5% under the kit's area. The output's n fingers stay at 1.10 um, so that the NOR's output can be carried over them on poly to its contact beside the output strap. The A gates of the NAND and the NOR face each other across a break, so one pair of poly contacts in the break feeds both.
 
-At tt, 0.1 ns input slew and 5 fF per unit of drive, read from the committed tt Liberty files of both libraries with bilinear interpolation:
+At tt, 0.1 ns input slew and 5 fF per unit of drive, read from the committed tt Liberty files of both libraries with bilinear interpolation. fo16's tables come from netlists extracted with wire resistance (`parasitics = "rc"`), and "Characterisation" sets them beside the same layouts extracted with capacitance only.
 
-| cell | load (fF) | rise (ps) | fall (ps) | rise plus fall energy (fJ) |
-|---|---|---|---|---|
-| fo16_inv_4 | 20 | 75.4 | 51.9 | 16.6 |
-| sky130_fd_sc_hd__inv_4 | 20 | 96.4 | 56.6 | 17.0 |
-| fo16_buf_8 | 40 | 124.9 | 150.0 | 105.6 |
-| sky130_fd_sc_hd__buf_8 | 40 | 139.9 | 163.0 | 107.8 |
-| fo16_ebufn_8 (A to Z) | 40 | 144.7 | 145.9 | 78.5 |
-| sky130_fd_sc_hd__ebufn_8 (A to Z) | 40 | 215.8 | 206.1 | 70.4 |
+| cell | load (fF) | rise (ps) | fall (ps) | rise plus fall energy (fJ) | A capacitance (fF) |
+|---|---|---|---|---|---|
+| fo16_inv_4 | 20 | 84.0 | 57.9 | 16.7 | 9.35 |
+| sky130_fd_sc_hd__inv_4 | 20 | 96.4 | 56.6 | 17.0 | 9.00 |
+| fo16_buf_8 | 40 | 142.6 | 169.8 | 107.9 | 5.04 |
+| sky130_fd_sc_hd__buf_8 | 40 | 139.9 | 163.0 | 107.8 | 7.01 |
+| fo16_ebufn_8 (A to Z) | 40 | 171.5 | 155.2 | 68.2 | 7.10 |
+| sky130_fd_sc_hd__ebufn_8 (A to Z) | 40 | 215.8 | 206.1 | 70.4 | 4.47 |
 
-fo16's pfets are regular-Vt and the kit's high-Vt, which makes fo16's rising edges faster and its leakage higher.
+fo16's pfets are regular-Vt and the kit's high-Vt, which makes fo16's rising edges faster and its leakage higher. fo16_buf_8 is 2 and 4% slower than the kit's buf_8. Its first stage is one finger against the kit's three, and a second finger would need a seventh site.
 
 fo16_schmitt_2 is the receiver: a six-transistor Schmitt trigger and an output inverter, with thresholds near 0.58 and 0.42 of the supply. It also takes twelve sites, because its two feedback drains are strapped across the cell to the far rail at opposite ends, and the output inverter then needs a diffusion run of its own. Its thresholds are rows of the locked specification and are measured by `benches/schmitt.sp` at every corner. Its datasheet is `doc/datasheets/fo16_schmitt_2.md`, written by `make datasheet` after `make signoff`.
+
+Every signal pin gives a router two or more landing points on the routing tracks, with room to leave the cell on met1, as "Stick diagrams" sets out. `python -m fo16.layout.access build/fo16/gds/CELL.gds` lists them, and with `--mcons` it also counts the mcons on each li1 to met1 connection against the most that fit.
 
 The rest of the library, the routed bank and foqa itself are not built yet. `signoff/pending` lists each of them.
 

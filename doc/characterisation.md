@@ -1,6 +1,6 @@
 # Characterisation
 
-fo16's Liberty comes from our own ngspice runs on the netlists that `signoff extract` writes (`build/extracted/CELL.spice`), with the kit's combined models (`.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` and the corner). signoff simulates the same netlists again in its arcs check, so the tables are only as good as their agreement there: within 5% or 2 ps for delay and slew.
+fo16's Liberty comes from our own ngspice runs on the netlists that `signoff extract` writes (`build/extracted/CELL.spice`), with the kit's combined models (`.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` and the corner). The netlists carry the resistance of poly, li1, metal and contacts as well as capacitance, because `signoff/fo16.toml` sets `parasitics = "rc"` for the library. signoff simulates the same netlists again in its arcs check, so the tables are only as good as their agreement there: within 5% or 2 ps for delay and slew.
 
 ```
 make lib        # build/fo16/lib/fo16__tt_025C_1v80.lib and fo16__ss_100C_1v60.lib
@@ -35,6 +35,19 @@ There is one ngspice process per table (an arc at a corner), because loading the
 The load axis is found first, in the same process. Two probes at 0.5 fF and 50 fF, then up to three secant steps, find the load at which the slower edge's slew is 1.5 ns. It is rounded to three digits and must give a slew within 3% of 1.5 ns. A cell whose output slew passes 1.5 ns already at 0.5 fF gets no table.
 
 The time step is at most 10 ps, and less for light loads and fast inputs (a tenth of the predicted output slew, an eighth of the input ramp, down to 1 ps). A plain 10 ps step put signoff's fast-edge slews 1.6 ps off, close to the 2 ps allowed. Each edge has a window of seven times its predicted slew after the ramp, so that it settles, and the output must end within 2% of its rail. A window ends 20 ps before the next edge, whose first currents would spill into it.
+
+## Wire resistance
+
+Extraction with capacitance alone left out the resistance of the gate fingers, the straps and the contacts. The table sets each driver's delay at tt, 0.1 ns input slew and 5 fF per unit of drive, with capacitance only ("c") and with resistance ("rc"), before and after the cells were redrawn for routing. Each figure is read from a tt Liberty file with bilinear interpolation. The "c" files come from `python -m fo16.char CELL --corner tt_025C_1v80` on netlists extracted by `signoff extract` from a copy of `signoff/fo16.toml` with `parasitics = "c"`, and the "rc" ones from the same run on the library's own netlists. The "before" layouts are those of commit 6026f61.
+
+| cell | load (fF) | before, c (ps) | before, rc (ps) | rise, fall gain | after, c (ps) | after, rc (ps) | rise, fall gain |
+|---|---|---|---|---|---|---|---|
+| fo16_inv_4 | 20 | 75.4, 51.9 | 84.0, 57.9 | 11.4%, 11.6% | 75.4, 51.9 | 84.0, 57.9 | 11.4%, 11.6% |
+| fo16_buf_8 | 40 | 124.9, 150.0 | 142.2, 169.0 | 13.8%, 12.7% | 128.1, 154.2 | 142.6, 169.8 | 11.3%, 10.1% |
+| fo16_ebufn_8 | 40 | 144.7, 145.9 | 167.2, 160.6 | 15.6%, 10.1% | 154.3, 144.1 | 171.5, 155.2 | 11.1%, 7.7% |
+| fo16_schmitt_2 | 10 | 169.5, 223.0 | 187.1, 243.8 | 10.4%, 9.3% | 170.6, 224.4 | 188.6, 245.3 | 10.6%, 9.3% |
+
+fo16_inv_4 has no long wire, so its gain is the floor that the other drivers are held to. Most of that floor is in the supply straps and the gate fingers. Setting every resistor of fo16_inv_4's rail nets to 0.01 ohm in its rc netlist took 5.3 ps off the rising delay, and doing the same to its signal nets took 3.2 ps. fo16_ebufn_8 still gained 12.1% on its rising edge after its output strap and gate contacts had been widened, and the same change to its rail nets took 12.0 ps off: its output pfets carry twice fo16_inv_4's load through supply straps of the same size. Widening the supply straps where the cell had room, across the break beside the output stage in fo16_ebufn_8 and at the ends of fo16_buf_8, brought both to the floor or under it. fo16_buf_8's gate bar is a 0.72 um poly bar fed at two contacts from met1 taken off the first stage's drain straps.
 
 ## Three-state outputs
 

@@ -20,9 +20,9 @@ VT+ is the level of A at which X rises through half the supply while A rises slo
 
 | corner | VT+ (V) | bound | VT- (V) | bound | hysteresis (V) |
 |---|---|---|---|---|---|
-| tt, 1.80 V, 25 C | 1.040 | at most 1.17 | 0.753 | at least 0.63 | 0.288 |
-| ss, 1.60 V, 100 C | 0.959 | at most 1.04 | 0.700 | at least 0.56 | 0.259 |
-| ff, 1.95 V, -40 C | 1.097 | at most 1.27 | 0.799 | at least 0.68 | 0.298 |
+| tt, 1.80 V, 25 C | 1.042 | at most 1.17 | 0.751 | at least 0.63 | 0.291 |
+| ss, 1.60 V, 100 C | 0.960 | at most 1.04 | 0.699 | at least 0.56 | 0.261 |
+| ff, 1.95 V, -40 C | 1.100 | at most 1.27 | 0.797 | at least 0.68 | 0.303 |
 
 The tt and ss rows are signoff's spec table (`build/signoff/fo16/spec/values.csv`) from `signoff run signoff/fo16.toml`, on the netlist that `signoff extract` writes. The ff row is a run of the same bench with the ff models, `python -m fo16.bench.schmitt --corner ff_n40C_1v95 --method bench`, before the ff configuration exists.
 
@@ -32,7 +32,7 @@ Read from the Liberty files at 0.1 ns input slew and 10 fF.
 
 | corner | delay rising (ps) | delay falling (ps) | input capacitance (fF) |
 |---|---|---|---|
-| tt | 169.5 | 223.0 | 8.17 |
-| ss | 236.7 | 299.7 | 8.04 |
+| tt | 188.6 | 245.3 | 8.25 |
+| ss | 257.4 | 325.3 | 8.11 |
 
 The delays include the time that A takes to pass from half the supply to the threshold, which grows with its slew.
