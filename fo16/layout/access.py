@@ -10,6 +10,7 @@ from pathlib import Path
 import gdstk
 
 from . import generate
+from .generate import nm
 
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 RAILS = ("VPWR", "VGND")
@@ -76,10 +77,6 @@ class ViaRule:
 
 
 # Reading
-
-def nm(value):
-    return round(value * 1000)
-
 
 def um(value):
     return round(value / 1000, 3)

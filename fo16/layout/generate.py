@@ -361,12 +361,6 @@ def distance(first, second):
     return (dx * dx + dy * dy) ** 0.5
 
 
-def inside(box, boxes, margin=0):
-    left, bottom, right, top = box
-    return any(other[0] <= left - margin and other[1] <= bottom - margin and other[2] >= right + margin and other[3] >= top + margin
-               for other in boxes)
-
-
 def mcon_array(li1, met1, along_x):
     """Centres of as many mcons as fit inside a box of li1 and a box of met1, with met1's end enclosure
     along x or along y."""
@@ -381,25 +375,24 @@ def mcon_array(li1, met1, along_x):
     return [(x, y) for x in centres[0] for y in centres[1]]
 
 
+def in_line(first, second):
+    """Two boxes with the same extent across that overlap or touch along."""
+    upright = first[0] == second[0] and first[2] == second[2] and first[1] <= second[3] and second[1] <= first[3]
+    level = first[1] == second[1] and first[3] == second[3] and first[0] <= second[2] and second[0] <= first[2]
+    return upright or level
+
+
 def joined(boxes):
-    """Boxes of one net, with any two that share their extent across and overlap along joined into one."""
-    found = [list(box) for box in boxes]
-    merging = True
-    while merging:
-        merging = False
-        for first in range(len(found)):
-            for second in range(first + 1, len(found)):
-                a, b = found[first], found[second]
-                upright = a[0] == b[0] and a[2] == b[2] and a[1] <= b[3] and b[1] <= a[3]
-                level = a[1] == b[1] and a[3] == b[3] and a[0] <= b[2] and b[0] <= a[2]
-                if upright or level:
-                    found[first] = [min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3])]
-                    del found[second]
-                    merging = True
-                    break
-            if merging:
-                break
-    return [tuple(box) for box in found]
+    """Boxes of one net, with any two in line joined into one."""
+    found = list(boxes)
+    while pair := next(((a, b) for a in range(len(found)) for b in range(a + 1, len(found)) if in_line(found[a], found[b])), None):
+        first, second = found[pair[0]], found.pop(pair[1])
+        found[pair[0]] = (min(first[0], second[0]), min(first[1], second[1]), max(first[2], second[2]), max(first[3], second[3]))
+    return found
+
+
+def holding(boxes, x, y):
+    return [box for box in joined(boxes) if box[0] <= x <= box[2] and box[1] <= y <= box[3]]
 
 
 def draw_vias(stick, row, shapes, contacts, spans):
@@ -407,8 +400,7 @@ def draw_vias(stick, row, shapes, contacts, spans):
     for via in stick.vias:
         x = column_x(stick, row, via.column)
         y = point_y(stick, row, "mcon", via.column, via.track, contacts, via.line, spans)
-        li1 = [box for box in joined(shapes.of("li1", via.net)) if box[0] <= x <= box[2] and box[1] <= y <= box[3]]
-        met1 = [box for box in joined(shapes.of("met1", via.net)) if box[0] <= x <= box[2] and box[1] <= y <= box[3]]
+        li1, met1 = holding(shapes.of("li1", via.net), x, y), holding(shapes.of("met1", via.net), x, y)
         if not li1:
             raise StickError(stick.path, via.line, f"the mcon of {via.net} at {via.column},{via.track} has no li1 of its net around it")
         if not met1:
@@ -473,7 +465,11 @@ def labels(stick, row, shapes, cell, has_devices, contacts, spans):
         boxes = shapes.of("li1", net)
         if not boxes:
             raise StickError(stick.path, 0, f"the pin {net} has no li1")
-        for polygon in merged(boxes, row, "li1_pin"):
+        pieces = merged(boxes, row, "li1_pin")
+        for x, y, item in placed.get(net, []):
+            if not any(polygon.contain((x / 1000, y / 1000)) for polygon in pieces):
+                raise StickError(stick.path, item.line, f"the label of {net} at {item.column},{item.track} is on no li1 of {net}")
+        for polygon in pieces:
             cell.add(polygon)
             chosen = [(x, y) for x, y, _ in placed.get(net, []) if polygon.contain((x / 1000, y / 1000))]
             if chosen:
@@ -482,9 +478,6 @@ def labels(stick, row, shapes, cell, has_devices, contacts, spans):
                 inside = max(polygon_boxes(polygon, boxes), key=lambda box: ((box[2] - box[0]) * (box[3] - box[1]), -box[0], -box[1]))
                 where = ((inside[0] + inside[2]) // 2, (inside[1] + inside[3]) // 2)
             cell.add(gdstk.Label(net, (where[0] / 1000, where[1] / 1000), **texttype(row, "li1_label")))
-        for x, y, item in placed.get(net, []):
-            if not any(polygon.contain((x / 1000, y / 1000)) for polygon in merged(boxes, row, "li1_pin")):
-                raise StickError(stick.path, item.line, f"the label of {net} at {item.column},{item.track} is on no li1 of {net}")
     for net, y in (("VGND", 0), ("VPWR", row.height)):
         for polygon in merged(shapes.of("met1", net), row, "met1_pin"):
             cell.add(polygon)
