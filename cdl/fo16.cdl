@@ -67,3 +67,17 @@ XN0 LO HI VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 .SUBCKT fo16_tap_1 VGND VPWR
 *.PININFO VGND:B VPWR:B
 .ENDS fo16_tap_1
+
+.SUBCKT fo16_esddiode_2 DIODE VGND VNB VPB VPWR
+*.PININFO DIODE:I VGND:B VNB:B VPB:B VPWR:B
+XDP DIODE VPB sky130_fd_pr__diode_pd2nw_05v5 area=2.00175 perim=5.69
+XDN VNB DIODE sky130_fd_pr__diode_pw2nd_05v5 area=2.00175 perim=5.69
+.ENDS fo16_esddiode_2
+
+.SUBCKT fo16_fill_1 VGND VNB VPB VPWR
+*.PININFO VGND:B VNB:B VPB:B VPWR:B
+.ENDS fo16_fill_1
+
+.SUBCKT fo16_fill_4 VGND VNB VPB VPWR
+*.PININFO VGND:B VNB:B VPB:B VPWR:B
+.ENDS fo16_fill_4

@@ -225,3 +225,33 @@ After the first six cells landed, their GDS was measured and rendered beside the
      - major
      - The commit that synced the locked limits added the pending row with the measured area, and the commit that lands the ten-site cell removes it.
      - signoff's goals check on every run.
+
+Review after the routed bank
+----------------------------
+
+Once the bank routed, the core cells' rows were set from a simulation of the kit's diode models, and a second reviewer worked the changes through the plan. These rows cover the no-logic core cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The diode rows had no values. The kit's diode models carry almost no series resistance, so the drop grows only with the logarithm of the current over the area: 0.43 to 8 um2 moves it by 55 to 80 mV at 1 mA. A clamp bound can't size the diode, but it can find one that is missing, reversed, shorted or tied to the wrong rail.
+     - major
+     - Rows of 0.5 to 1.0 V at tt and ss (0.5 to 1.15 V at ff) at 1 mA, and 1 nA of leakage at either rail, in the locked limits. The upper bound fails a missing junction, because 1 mA then breaks the other junction down near its 11.7 or 12.7 V. The lower bound fails DIODE shorted to a rail, whose drop is then near 0 V or negative. In this row a reversed or wrongly tied junction can only be drawn as a short: p+ in the pwell is a tap to VNB and n+ in the nwell a tie to VPB. The leakage row bounds a gross short only, because the pair leaks 0.027 nA at ss.
+     - signoff's spec check runs ``benches/esd.sp`` at tt and ss. Its faults check plants ``esd_missing_up`` (caught by esd_clamp_up) and ``esd_missing_down`` (caught by esd_clamp_down). A DIODE shorted to VGND in the layout (``esd_short_vgnd``) never reaches the bench, because signoff's extraction refuses a cell whose ports are shorted, and lvs fails it. ``tests/test_esd.py`` runs the bench's deck on ideal cells (the diode equation, the larger leakage in both orders, a missing junction's breakdown, a 1 ohm short), and sets a DC sweep of DIODE's voltage on the extracted netlist (``fo16/bench/esd.py``) beside signoff's figures at tt, within 2 mV.
+   * - V3
+     - The bank's instance comparison accepted only fo16_tap_1 as an added instance, so the fo16_fill_4 and fo16_fill_1 fillers would fail ``make block``.
+     - major
+     - Added instances of fo16_tap_1, fo16_fill_1 and fo16_fill_4 are accepted, and nothing else. Any other added, dropped or changed instance still fails.
+     - ``tests/test_block.py``, with a case of each, and the routed bank in ``make block`` and signoff's routed check on every run.
+   * - V4
+     - Magic makes a diode only under areaid.diode (81/23). Without it the diode cell extracts no diode and DIODE floats.
+     - minor
+     - The row's markers include areaid.diode, which the generator draws over every junction.
+     - signoff's lvs check of fo16_esddiode_2, which matches both diodes with their area and perimeter, and ``tests/test_layout.py``, which holds areaid.diode equal to each junction. The same finding's tap choice for foqa abut is not built yet.

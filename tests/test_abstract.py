@@ -78,3 +78,29 @@ def test_maglef_refuses_what_was_not_loaded(tmp_path, case, cells, words):
     assert code == 1, printed
     assert words in printed
     assert "maglef: done" not in printed
+
+
+# Classes and the diode's antenna areas in the built LEF
+
+BUILT = ROOT / "build" / "fo16" / "lef"
+
+
+def macro_of(cell):
+    path = BUILT / f"{cell}.lef"
+    assert path.exists(), "the LEF is built by make lef"
+    return library.macro(path.read_text(), path)[1]
+
+
+@pytest.mark.parametrize("cell, kind", [
+    ("fo16_tap_1", "CORE WELLTAP"), ("fo16_fill_1", "CORE SPACER"), ("fo16_fill_4", "CORE SPACER"),
+    ("fo16_esddiode_2", "CORE ANTENNACELL"), ("fo16_inv_4", "CORE"),
+])
+def test_class_of_each_kind_of_cell(cell, kind):
+    assert f"\n  CLASS {kind} ;\n" in macro_of(cell)
+
+
+def test_diode_pin_gives_both_junctions_as_antenna_diffusion():
+    body = macro_of("fo16_esddiode_2")
+    pin = body[body.index("  PIN DIODE"):body.index("  END DIODE")]
+    assert "DIRECTION INPUT ;" in pin and "USE SIGNAL ;" in pin
+    assert "ANTENNADIFFAREA 4.003500 ;" in pin and "LAYER li1 ;" in pin

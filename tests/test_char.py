@@ -109,6 +109,36 @@ def test_leakage_by_state(stages, name, figures):
         assert found[when] == pytest.approx(value, rel=0.001, abs=0.01)
 
 
+JUNCTION = Cell("series_junction", ("DIODE", "VGND", "VNB", "VPB", "VPWR"), ("DIODE",), ())
+
+
+@pytest.fixture(scope="module")
+def junction(tmp_path_factory):
+    work = tmp_path_factory.mktemp("junction")
+    return characterise.characterise([JUNCTION], [TT], {JUNCTION.name: CASES / "series_junction.spice"}, work, 2)[TT.name]["series_junction"]
+
+
+def test_leakage_behind_a_tiny_series_resistance(junction):
+    """1 Gohm from DIODE to VGND: read at VPWR's and DIODE's sources, rounding would add about 860 nW."""
+    found = {entry["when"]: entry["value"] for entry in junction["leakage"]}
+    assert found["!DIODE"] == pytest.approx(0.0, abs=1e-6)
+    assert found["DIODE"] == pytest.approx(leak(1e9), rel=0.001)
+
+
+def test_capacitance_behind_a_tiny_series_resistance(junction):
+    caps = junction["pins"]["DIODE"]
+    assert caps["rise_capacitance"] == pytest.approx(0.005, rel=0.02)
+    assert caps["fall_capacitance"] == pytest.approx(0.005, rel=0.02)
+
+
+def test_kit_junctions_give_one_charge_both_ways(tmp_path):
+    """The charge over a swing is the same up and down. Read over the nanosecond that DIODE holds at 1.8 V,
+    the kit's junctions gave 6% less on the rising edge, the rounding of their series resistance's current."""
+    cell = Cell("kit_junctions", JUNCTION.ports, ("DIODE",), ())
+    caps = characterise.characterise([cell], [TT], {cell.name: CASES / "kit_junctions.spice"}, tmp_path, 2)[TT.name]["kit_junctions"]["pins"]["DIODE"]
+    assert caps["rise_capacitance"] == pytest.approx(caps["fall_capacitance"], rel=0.015)
+
+
 def energies(name, slew):
     """Hand figures, in fJ, of each edge's energy from VPWR less leakage and, on a rising output, the load's CV2.
 

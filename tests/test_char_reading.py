@@ -167,6 +167,41 @@ def test_state_lines_missing_or_garbled(text, words):
         characterise.static_figures(text, task(STAGE))
 
 
+PIN_ONLY = Cell("pin_case", ("DIODE", "VGND", "VNB", "VPB", "VPWR"), ("DIODE",), ())
+
+
+def pin_task():
+    return characterise.Task(PIN_ONLY, TT, Path("case.spice"), PIN_ONLY.ports, pin="DIODE")
+
+
+def test_pin_capacitance_by_edge():
+    found = characterise.pin_figures("CAPACITANCE q_rise=-7.2e-15 q_fall=9e-15\nDONE", pin_task())
+    assert found == {"rise_capacitance": pytest.approx(0.004), "fall_capacitance": pytest.approx(0.005)}
+
+
+@pytest.mark.parametrize("text, words", [
+    ("DONE", "DIODE at tt_025C_1v80: no capacitance was printed"),
+    ("CAPACITANCE q_rise=-7.2e-15\nDONE", "q_fall did not trigger"),
+    ("CAPACITANCE q_rise=-7.2e-15 q_fall=9e-l5\nDONE", "q_fall=9e-l5 is no number"),
+])
+def test_pin_capacitance_missing_or_garbled(text, words):
+    with pytest.raises(characterise.CharError, match=words):
+        characterise.pin_figures(text, pin_task())
+
+
+def test_a_pin_with_no_arc_gets_a_capacitance_run():
+    cell = Cell("series_junction", PIN_ONLY.ports, ("DIODE",), ())
+    tasks = characterise.tasks_of(cell, TT, Path(__file__).parent / "cases" / "char" / "series_junction.spice")
+    assert [task.name for task in tasks] == ["static", "DIODE_capacitance"]
+
+
+def test_pin_deck_reads_charge_close_to_the_ramp():
+    text = decks.pin_deck("pin_case", TT, Path("case.spice"), PIN_ONLY.ports, PIN_ONLY.inputs, "DIODE")
+    tr = decks.SLEWS[0] / 0.6
+    assert "vforce n_diode 0 pwl(0 0 1 0)" in text
+    assert f"meas tran q_rise integ i(vforce) from={decks.START:g} to={decks.START + tr + decks.SETTLE:g}" in text
+
+
 def test_states_read_in_order():
     found = characterise.static_figures("STATE 1 power=7e-9 Y=1.8\nSTATE 0 power=3e-9 Y=0.0", task(STAGE))
     assert found["leakage"] == [{"when": "!A", "value": pytest.approx(3.0)}, {"when": "A", "value": pytest.approx(7.0)}]

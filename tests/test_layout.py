@@ -68,7 +68,8 @@ def test_widths_are_whole_sites(tmp_path):
         (left, bottom), (right, top) = boundary[0].bounding_box()
         widths[cell.name] = round(right - left, 3)
         assert round((right - left) / 0.46, 6).is_integer() and round(top - bottom, 3) == 5.44
-    assert widths == {"fo16_buf_8": 2.76, "fo16_ebufn_8": 4.6, "fo16_inv_4": 1.38, "fo16_schmitt_2": 5.52, "fo16_tap_1": 0.46, "fo16_tie_1": 1.38}
+    assert widths == {"fo16_buf_8": 2.76, "fo16_ebufn_8": 4.6, "fo16_esddiode_2": 1.84, "fo16_fill_1": 0.46, "fo16_fill_4": 1.84,
+                      "fo16_inv_4": 1.38, "fo16_schmitt_2": 5.52, "fo16_tap_1": 0.46, "fo16_tie_1": 1.38}
 
 
 def test_widest_fingers_draw(tmp_path):
@@ -96,6 +97,13 @@ BAD = {
     "pad_beside_other_gate": (6, "the pad of B sits beside A poly in column 1"),
     "gate_ends_run": (4, "the gate in column 5 has no diffusion on its right"),
     "route_past_side": (9, "column 7 is outside the cell"),
+    "junction_too_wide": (4, "the junction 1.58 by 1.275 um does not fit in 1.57 by 2.43 um"),
+    "junction_too_tall": (5, "the junction 1.57 by 1.435 um does not fit in 1.57 by 1.43 um"),
+    "junction_off_grid": (4, "the junction 1.565 by 1.275 um is off the grid"),
+    "junction_too_small": (4, "no licon fits in the junction 1.57 by 0.28 um"),
+    "junction_not_pin": (4, "the junction's net DIODE is no pin"),
+    "junction_no_height": (4, "a junction is 'P diode NET WIDTH HEIGHT'"),
+    "route_to_junction": (6, "the N row has no devices"),
 }
 
 
@@ -119,6 +127,60 @@ def test_missing_stick_file(tmp_path, capsys):
     code, out = draw(tmp_path, "no_such_cell", sticks=CASES)
     assert code == 1 and "no_such_cell.stick: cannot read the stick file" in capsys.readouterr().err
     assert not out.exists()
+
+
+# Junctions and fills
+
+def test_junctions_under_their_marker(tmp_path):
+    code, out = draw(tmp_path, "fo16_esddiode_2")
+    assert code == 0
+    row = generate.load_row()
+    cell = gdstk.read_gds(str(out / "fo16_esddiode_2.gds")).cells[0]
+    junctions = boxes(cell, row, "diff")
+    assert junctions == boxes(cell, row, "areaid_diode") == [(0.135, 0.47, 1.705, 1.745), (0.135, 3.695, 1.705, 4.97)]
+    plate = boxes(cell, row, "li1_pin")
+    assert plate == [(0.245, 0.6, 1.595, 4.835)]
+    for low, high in (junctions[0][1::2], junctions[1][1::2]):
+        licons = [box for box in boxes(cell, row, "licon") if low <= box[1] and box[3] <= high]
+        assert len(licons) == 12
+        assert all(box[0] - 0.135 >= 0.06 and 1.705 - box[2] >= 0.06 and box[1] - low >= 0.06 and high - box[3] >= 0.06 for box in licons)
+        assert all(box[0] - plate[0][0] >= 0.08 and plate[0][2] - box[2] >= 0.08 for box in licons)
+
+
+def test_largest_junctions_draw(tmp_path):
+    code, out = draw(tmp_path, "largest_junctions", sticks=CASES)
+    assert code == 0
+    row = generate.load_row()
+    cell = gdstk.read_gds(str(out / "largest_junctions.gds")).cells[0]
+    assert boxes(cell, row, "diff") == [(0.135, 0.47, 1.705, 1.9), (0.135, 2.54, 1.705, 4.97)]
+
+
+def test_one_junction_has_its_own_plate(tmp_path):
+    code, out = draw(tmp_path, "one_junction", sticks=CASES)
+    assert code == 0
+    row = generate.load_row()
+    cell = gdstk.read_gds(str(out / "one_junction.gds")).cells[0]
+    assert boxes(cell, row, "diff") == [(0.135, 0.47, 1.705, 1.745)]
+    assert boxes(cell, row, "li1_pin") == [(0.245, 0.6, 1.595, 1.61)]
+
+
+FILL_LAYERS = {"nwell", "nwell_label", "pwell_pin", "pwell_label", "nsdm", "psdm", "li1", "mcon", "met1", "met1_pin", "met1_label",
+               "areaid_standardc", "boundary"}
+
+
+@pytest.mark.parametrize("name, width", [("fo16_fill_1", 0.46), ("fo16_fill_4", 1.84)])
+def test_fill_holds_rails_wells_and_implants_alone(tmp_path, name, width):
+    code, out = draw(tmp_path, name)
+    assert code == 0
+    row = generate.load_row()
+    cell = gdstk.read_gds(str(out / f"{name}.gds")).cells[0]
+    layers = {name for name, pair in row.values["layers"].items()
+              if any((shape.layer, getattr(shape, "datatype", getattr(shape, "texttype", None))) == tuple(pair) for shape in [*cell.polygons, *cell.labels])}
+    assert layers == FILL_LAYERS
+    assert boxes(cell, row, "nwell") == [(-0.19, 2.29, round(width + 0.19, 3), 5.63)]
+    assert boxes(cell, row, "nsdm") == [(0, 0, width, 2.41)] and boxes(cell, row, "psdm") == [(0, 2.41, width, 5.44)]
+    assert boxes(cell, row, "li1") == [(0, -0.265, width, 0.265), (0, 5.175, width, 5.705)]
+    assert sorted(label.text for label in cell.labels) == ["VGND", "VNB", "VPB", "VPWR"]
 
 
 def test_stick_reader_names_the_line():
@@ -260,13 +322,14 @@ def test_encloses(area, cut, holds):
 
 @pytest.mark.parametrize("name", CELLS)
 def test_cuts_are_the_kits_size(library, name):
-    """The kit's licons and mcons come in one size, the width of licon.1 and mcon.1."""
+    """The kit's licons and mcons come in one size, the width of licon.1 and mcon.1. A fill has no licon."""
     row = generate.load_row()
+    contacted = any(on_layer(library[name], row, layer) for layer in ("diff", "tap", "poly"))
     for layer, size in (("licon", kit_rule("licon.1")), ("mcon", kit_rule("mcon.1"))):
         cuts = on_layer(library[name], row, layer)
         wrong = [(left, bottom) for cut in cuts for left, bottom, right, top in [extent(cut)]
                  if len(cut.points) != 4 or (round(right - left, 3), round(top - bottom, 3)) != (size, size)]
-        assert cuts and not wrong, f"{layer} not {size} um square: {wrong}"
+        assert bool(cuts) == (contacted or layer == "mcon") and not wrong, f"{layer} not {size} um square: {wrong}"
 
 
 @pytest.mark.parametrize("name", CELLS)

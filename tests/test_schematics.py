@@ -16,6 +16,9 @@ PORTS = {
     "fo16_schmitt_2": "A VGND VNB VPB VPWR X",
     "fo16_tie_1": "HI LO VGND VNB VPB VPWR",
     "fo16_tap_1": "VGND VPWR",
+    "fo16_esddiode_2": "DIODE VGND VNB VPB VPWR",
+    "fo16_fill_1": "VGND VNB VPB VPWR",
+    "fo16_fill_4": "VGND VNB VPB VPWR",
 }
 FILES = sorted(f"{dialect}/{name}.{dialect}" for dialect in ("cdl", "spice") for name in (*PORTS, "fo16"))
 
@@ -103,3 +106,10 @@ print v(y)
     high, low = (float(value) for value in re.findall(r"v\(y\) = (\S+)", result.stdout))
     assert high > 1.75
     assert low < 0.05
+
+
+def test_junctions_as_the_kit_names_them(plain):
+    """Anode first, as in the kit's subcircuits: DIODE to VPB through the p+ junction, VNB to DIODE through the n+ one."""
+    lines = [line for line in (plain / "cdl" / "fo16_esddiode_2.cdl").read_text().splitlines() if line.startswith("X")]
+    assert lines == ["XDP DIODE VPB sky130_fd_pr__diode_pd2nw_05v5 area=2.00175 perim=5.69",
+                     "XDN VNB DIODE sky130_fd_pr__diode_pw2nd_05v5 area=2.00175 perim=5.69"]

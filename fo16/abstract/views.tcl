@@ -30,11 +30,12 @@ foreach cell $::env(FO16_CELLS) {
         }
     }
 
-    # Well taps are placed by the tools as such.
-    if {[string match *_tap_* $cell]} {
-        property LEFclass "CORE WELLTAP"
-    } else {
-        property LEFclass CORE
+    # Taps, fillers and diodes are placed by the tools as such.
+    switch -glob -- $cell {
+        *_tap_* {property LEFclass "CORE WELLTAP"}
+        *_fill_* {property LEFclass "CORE SPACER"}
+        *_esddiode_* {property LEFclass "CORE ANTENNACELL"}
+        default {property LEFclass CORE}
     }
     property LEFsite $site
     property LEFsymmetry "X Y"

@@ -6,41 +6,17 @@ a second method beside signoff's run of benches/schmitt.sp.
 
 import argparse
 import sys
-import tempfile
 from pathlib import Path
 
-from fo16 import ngspice
-from fo16.char import corners
+from .sweep import BenchError, crossing, read, run, swept
 
 ROOT = Path(__file__).resolve().parents[2]
 STEP = 0.001
 
 
-class BenchError(Exception):
-    pass
-
-
 def header(corner, netlist):
     return [f"* fo16_schmitt_2 thresholds at {corner.name}", f'.lib "{corner.models}" {corner.process}', f'.include "{netlist}"',
             f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
-
-
-def run(text, folder, name):
-    try:
-        return ngspice.run(text, folder, name)
-    except ngspice.NgspiceError as error:
-        raise BenchError(str(error)) from None
-
-
-def crossing(inputs, outputs, level, rising):
-    """The input at which the output first crosses the level, going up when rising, else down."""
-    if len(inputs) != len(outputs) or len(inputs) < 2:
-        raise BenchError("the sweep gave no points to cross")
-    for index in range(len(inputs) - 1):
-        a, b = outputs[index], outputs[index + 1]
-        if (a < level <= b) if rising else (a > level >= b):
-            return inputs[index] + (level - a) / (b - a) * (inputs[index + 1] - inputs[index])
-    raise BenchError(f"X never {'rose' if rising else 'fell'} through {level:g} V")
 
 
 def sweep(corner, netlist, folder):
@@ -50,11 +26,7 @@ def sweep(corner, netlist, folder):
     for name, start, stop, step in (("up", 0, corner.vdd, STEP), ("down", corner.vdd, 0, -STEP)):
         control = [".control", "set num_threads=1", f"dc Va {start:g} {stop:g} {step:g}", f"wrdata {name}.txt v(X)", ".endc", ".end"]
         run("\n".join(header(corner, netlist) + body + control), folder, name)
-        try:
-            rows = [[float(word) for word in line.split()] for line in (folder / f"{name}.txt").read_text().splitlines() if line.strip()]
-            inputs, outputs = [row[0] for row in rows], [row[1] for row in rows]
-        except (OSError, ValueError, IndexError):
-            raise BenchError(f"cannot read the {name} sweep") from None
+        inputs, outputs = read(folder / f"{name}.txt", name)
         found.append(crossing(inputs, outputs, corner.vdd / 2, name == "up"))
     return tuple(found)
 
@@ -65,11 +37,7 @@ def main(argv=None):
     parser.add_argument("--netlist", type=Path, default=ROOT / "build" / "extracted" / "fo16_schmitt_2.spice")
     args = parser.parse_args(argv)
     try:
-        corner = corners.corner(args.corner)
-        if not args.netlist.is_file():
-            raise BenchError(f"no netlist at {args.netlist}")
-        with tempfile.TemporaryDirectory(prefix="schmitt-") as folder:
-            rising, falling = sweep(corner, args.netlist.resolve(), Path(folder))
+        rising, falling = swept(sweep, args.corner, args.netlist, "schmitt-")
         found = {"vt_plus_v": rising, "vt_minus_v": falling, "hysteresis_v": rising - falling}
     except (BenchError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -24,11 +24,14 @@ class Task:
     ports: tuple
     arc: object = None  # None for the static states
     floating: str = ""  # a three-state output, held off
+    pin: str = ""  # an input that no arc starts from
 
     @property
     def name(self):
         if self.floating:
             return f"{self.floating}_off"
+        if self.pin:
+            return f"{self.pin}_capacitance"
         return f"{self.arc.pin}_{self.arc.output}" if self.arc else "static"
 
 
@@ -196,12 +199,26 @@ def floating_figures(printed, task, off):
         raise CharError(f"{what}: {len(found)} of {len(off)} states were printed")
     leakage = {when(cell, state): max(figure(found[index], "power_low", what), figure(found[index], "power_high", what)) * 1e9
                for index, state in enumerate(off)}
+    return {"floating": output, "leakage": leakage, "capacitance": swing_capacitance(printed, corner.vdd, what)}
+
+
+def swing_capacitance(printed, vdd, what):
+    """Rise and fall capacitance in pF from the CAPACITANCE line, charge over swing."""
     charge = re.search(r"^CAPACITANCE (.*)$", printed, re.M)
     if not charge:
         raise CharError(f"{what}: no capacitance was printed")
     values = fields(charge[1], what)
-    capacitance = {f"{edge}_capacitance": abs(figure(values, f"q_{edge}", what)) / corner.vdd * 1e12 for edge in ("rise", "fall")}
-    return {"floating": output, "leakage": leakage, "capacitance": capacitance}
+    return {f"{edge}_capacitance": abs(figure(values, f"q_{edge}", what)) / vdd * 1e12 for edge in ("rise", "fall")}
+
+
+def pin_capacitance(task, folder):
+    cell, corner = task.cell, task.corner
+    text = decks.pin_deck(cell.name, corner, task.netlist, task.ports, cell.inputs, task.pin)
+    return pin_figures(run_ngspice(text, folder, task.name), task)
+
+
+def pin_figures(printed, task):
+    return swing_capacitance(printed, task.corner.vdd, f"{task.cell.name} {task.pin} at {task.corner.name}")
 
 
 def load_search(output, what):
@@ -279,6 +296,8 @@ def tasks_of(cell, corner, netlist):
     found = [Task(cell, corner, path, ports)]
     found += [Task(cell, corner, path, ports, arc) for arc in logic.arcs(cell.inputs, cell.functions, cell.three_state)]
     found += [Task(cell, corner, path, ports, floating=output) for output, _ in cell.three_state]
+    started = {arc.pin for arc in logic.arcs(cell.inputs, cell.functions, cell.three_state)}
+    found += [Task(cell, corner, path, ports, pin=pin) for pin in cell.inputs if pin not in started]
     return found
 
 
@@ -292,6 +311,8 @@ def characterise(cells, corners, netlists, work, jobs):
         folder = Path(work) / task.corner.name / task.cell.name
         if task.floating:
             return task, floating(task, folder)
+        if task.pin:
+            return task, pin_capacitance(task, folder)
         if task.arc:
             return task, (three_state_table if task.arc.kind == "three_state" else table)(task, folder)
         return task, static(task, folder)
@@ -304,6 +325,8 @@ def characterise(cells, corners, netlists, work, jobs):
         entry = results[task.corner.name][task.cell.name]
         if task.floating:
             entry.setdefault("floating", {})[task.floating] = found
+        elif task.pin:
+            entry["pins"][task.pin] = found
         elif task.arc:
             entry["arcs"].append(found)
             if "capacitance" in found:

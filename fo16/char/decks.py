@@ -152,7 +152,10 @@ def static_deck(cell, corner, netlist, ports, inputs, outputs, states):
     control = ["set num_threads=1", "option gmin=1e-15"]
     for index, state in enumerate(states):
         control += [f"alter vin_{pin.lower()} dc = {corner.vdd * level:g}" for pin, level in zip(inputs, state)]
-        power = " + ".join([f"{corner.vdd:g} * (-i(vpwr))"] + [f"{corner.vdd * level:g} * (-i(vin_{pin.lower()}))" for pin, level in zip(inputs, state)])
+        # Every source stands at 0 or at the supply, so the power is the supply times the current that returns
+        # through the sources at 0. A current read at the supply can be lost in rounding: the kit's diodes
+        # have a series resistance under a nanoohm, which turns one step of 1.8 V into 0.5 uA.
+        power = f"{corner.vdd:g} * (" + " + ".join(["i(vgnd)"] + [f"i(vin_{pin.lower()})" for pin, level in zip(inputs, state) if not level]) + ")"
         control += ["op", f"let power = {power}", *(f"let out_{pin.lower()} = v({node(pin)})" for pin in outputs)]
         control.append(f"echo STATE {index} power=$&power " + " ".join(f"{pin}=$&out_{pin.lower()}" for pin in outputs))
         control.append("destroy all")
@@ -324,14 +327,34 @@ def floating_deck(cell, corner, netlist, ports, inputs, output, states):
             control += [f"alter @vforce[pwl] = [ 0 {volts:g} 1 {volts:g} ]", "op", f"let supplied = {vdd:g} * (-i(vpwr))",
                         "set lastplot = $curplot", "setplot const", f"let power_{rail} = {{$lastplot}}.supplied", "destroy $lastplot"]
         control += [f"echo FLOAT {index} power_low=$&power_low power_high=$&power_high"]
+    control += [*charge_over_swing(vdd, HOLD), "echo DONE"]
+    return "\n".join([*lines, ".control", *control, ".endc", ".end", ""])
+
+
+HOLD = 1e-9
+SETTLE = 1e-10
+
+
+def charge_over_swing(vdd, window):
+    """vforce ramps up, holds for a nanosecond and ramps back down at the smallest slew; the charge that it
+    gives on each edge, from the edge's start to a window after its end."""
     tr = SLEWS[0] / 0.6
-    first, second = START, START + tr + 1e-9
-    control += [
+    first, second = START, START + tr + HOLD
+    return [
         f"alter @vforce[pwl] = [ 0 0 {first:g} 0 {first + tr:g} {vdd:g} {second:g} {vdd:g} {second + tr:g} 0 1 0 ]",
-        f"tran 1p {second + tr + 1e-9:g} 0 {tr / 8:g}",
-        f"meas tran q_rise integ i(vforce) from={first:g} to={second:g}",
-        f"meas tran q_fall integ i(vforce) from={second:g} to={second + tr + 1e-9:g}",
+        f"tran 1p {second + tr + HOLD:g} 0 {tr / 8:g}",
+        f"meas tran q_rise integ i(vforce) from={first:g} to={first + tr + window:g}",
+        f"meas tran q_fall integ i(vforce) from={second:g} to={second + tr + window:g}",
         "echo CAPACITANCE q_rise=$&q_rise q_fall=$&q_fall",
-        "echo DONE",
     ]
+
+
+def pin_deck(cell, corner, netlist, ports, inputs, pin):
+    """The capacitance of an input that drives no output, charge over swing, with the other inputs low."""
+    lines = header(f"{cell} {pin} capacitance at {corner.name}", corner, netlist, ports, cell)
+    lines += [f"vin_{other.lower()} {node(other)} 0 0" for other in inputs if other != pin]
+    lines.append(f"vforce {node(pin)} 0 pwl(0 0 1 0)")
+    # The kit's diodes have a series resistance under a nanoohm, so the current of a source held at the supply
+    # rounds to steps of about 0.5 uA. The charge is taken up to 0.1 ns after each ramp, before that adds up.
+    control = ["set num_threads=1", *charge_over_swing(corner.vdd, SETTLE), "echo DONE"]
     return "\n".join([*lines, ".control", *control, ".endc", ".end", ""])

@@ -156,7 +156,9 @@ def check_devices(stick, row):
     if width % row.site_width:
         raise StickError(stick.path, stick.width_line, f"width {stick.width:g} um is not a whole number of {row.site_width / 1000:g} um sites")
     for device in stick.rows.values():
-        if device.tap:
+        if device.junction:
+            check_junction(stick, row, device)
+        if not device.devices:
             continue
         room = row.devices__n_top - row.devices__n_bottom if device.kind == "N" else row.devices__p_top - row.devices__p_bottom
         for finger in sorted(set(run_widths(stick, row, device).values())):
@@ -175,7 +177,7 @@ def draw_devices(stick, row, shapes):
     contacts = {}  # (kind, column): licon centres in y
     spans = {}  # (kind, column): the diffusion's bottom and top
     for kind, device in stick.rows.items():
-        if device.tap:
+        if not device.devices:
             continue
         widths = run_widths(stick, row, device)
         for column, width in widths.items():
@@ -239,6 +241,62 @@ def draw_taps(stick, row, shapes):
         shapes.add("li1", (x - LI1_WIDTH // 2, strap[0], x + LI1_WIDTH // 2, strap[1]), "VGND" if kind == "N" else "VPWR")
 
 
+# Diode junctions
+
+def junction_box(stick, row, device):
+    """A junction centred across the cell, against the row's outer edge as the fingers are."""
+    net, width, height = device.junction
+    width, height = nm(width), nm(height)
+    left = (nm(stick.width) - width) // 2 // row.grid * row.grid
+    bottom, top = diffusion_span(row, device.kind, height)
+    return left, bottom, left + width, top
+
+
+def check_junction(stick, row, device):
+    _, width, height = device.junction
+    room = row.devices__n_top - row.devices__n_bottom if device.kind == "N" else row.devices__p_top - row.devices__p_bottom
+    if nm(width) % (2 * row.grid) or nm(height) % row.grid:
+        raise StickError(stick.path, device.line, f"the junction {width:g} by {height:g} um is off the grid (width in {2 * row.grid} nm, height in {row.grid} nm)")
+    if nm(width) > nm(stick.width) - 2 * DIFF_MARGIN or nm(height) > room:
+        raise StickError(stick.path, device.line, f"the junction {width:g} by {height:g} um does not fit in "
+                         f"{(nm(stick.width) - 2 * DIFF_MARGIN) / 1000:g} by {room / 1000:g} um")
+    if not licon_centres(nm(width)) or not licon_centres(nm(height)):
+        raise StickError(stick.path, device.line, f"no licon fits in the junction {width:g} by {height:g} um")
+
+
+def licon_centres(length):
+    """Offsets of as many licons as fit along a junction side at the licon pitch, with the end enclosure, centred."""
+    count = (length - 2 * DIFF_AROUND_LICON_END - LICON) // LICON_PITCH + 1 if length >= 2 * DIFF_AROUND_LICON_END + LICON else 0
+    span = count * LICON + (count - 1) * (LICON_PITCH - LICON)
+    start = (length - span) // 2 // 5 * 5
+    return [start + LICON // 2 + index * LICON_PITCH for index in range(count)]
+
+
+def draw_junctions(stick, row, shapes):
+    """Diffusion under areaid.diode, a licon array and an li1 plate over it. Plates of one net in both rows
+    are joined straight across the gap."""
+    plates = {}
+    for kind, device in stick.rows.items():
+        if not device.junction:
+            continue
+        net = device.junction[0]
+        left, bottom, right, top = junction_box(stick, row, device)
+        shapes.add("diff", (left, bottom, right, top), kind)
+        shapes.add("areaid_diode", (left, bottom, right, top))
+        xs = [left + offset for offset in licon_centres(right - left)]
+        ys = [bottom + offset for offset in licon_centres(top - bottom)]
+        for x in xs:
+            for y in ys:
+                shapes.add("licon", (x - LICON // 2, y - LICON // 2, x + LICON // 2, y + LICON // 2))
+        reach = LICON // 2 + LI1_AROUND_LICON_END
+        plates.setdefault(net, []).append((xs[0] - reach, ys[0] - reach, xs[-1] + reach, ys[-1] + reach))
+    for net, boxes in plates.items():
+        if len(boxes) == 2:
+            boxes = [(max(boxes[0][0], boxes[1][0]), min(boxes[0][1], boxes[1][1]), min(boxes[0][2], boxes[1][2]), max(boxes[0][3], boxes[1][3]))] + boxes
+        for box in boxes:
+            shapes.add("li1", box, net)
+
+
 # Routes and pads
 
 def point_y(stick, row, layer, column, track, contacts, line, spans):
@@ -250,8 +308,8 @@ def point_y(stick, row, layer, column, track, contacts, line, spans):
         return row.track_y(track)
     kind = track[0]
     device = stick.rows[kind]
-    if device.tap:
-        raise StickError(stick.path, line, f"the {kind} row is a tap")
+    if not device.devices:
+        raise StickError(stick.path, line, f"the {kind} row has no devices")
     if (kind, column) not in spans:
         raise StickError(stick.path, line, f"column {column} has no diffusion in the {kind} row")
     bottom, top = spans[kind, column]
@@ -454,8 +512,15 @@ def draw_row(stick, row, shapes):
         if top > bottom:
             shapes.add(name, (0, bottom, width, top))
 
+    # Magic grows pwell only around diffusion and taps, so a cell with neither marks it with a pin square.
+    if not shapes.of("diff", "N") and not shapes.of("tap"):
+        x, y = width // 2, (row.devices__n_bottom + row.devices__n_top) // 2
+        y -= y % row.grid
+        half = row.rails__pwell_pin // 2
+        shapes.add("pwell_pin", (x - half, y - half, x + half, y + half))
 
-def labels(stick, row, shapes, cell, has_devices, contacts, spans):
+
+def labels(stick, row, shapes, cell, contacts, spans):
     width = nm(stick.width)
     placed = {}
     for item in stick.labels:
@@ -482,14 +547,14 @@ def labels(stick, row, shapes, cell, has_devices, contacts, spans):
         for polygon in merged(shapes.of("met1", net), row, "met1_pin"):
             cell.add(polygon)
         cell.add(gdstk.Label(net, (width / 2000, y / 1000), **texttype(row, "met1_label")))
-    # Magic draws pwell only around n diffusion, so the body of the n devices is labelled there. A tap's
-    # wells are its rails' own, and carry the rails' names.
-    if has_devices:
-        well, body = "VPB", "VNB"
-        left, bottom, right, top = (shapes.of("diff", "N") or [(0, 0, width, 0)])[0]
-    else:
+    # Magic draws pwell only around n diffusion, so the body of the n devices is labelled there, and a cell
+    # with none on its pwell pin. A tap's wells are its rails' own, and carry the rails' names.
+    if shapes.of("tap"):
         well, body = "VPWR", "VGND"
         left, bottom, right, top = min(shapes.of("tap"), key=lambda box: box[1])
+    else:
+        well, body = "VPB", "VNB"
+        left, bottom, right, top = (shapes.of("diff", "N") or shapes.of("pwell_pin"))[0]
     cell.add(gdstk.Label(well, (width / 2000, row.height / 1000), **texttype(row, "nwell_label")))
     cell.add(gdstk.Label(body, (on_grid((left + right) // 2, row) / 1000, on_grid((bottom + top) // 2, row) / 1000), **texttype(row, "pwell_label")))
 
@@ -511,15 +576,16 @@ def texttype(row, name):
 
 # Whole cell
 
-ORDER = ["nwell", "diff", "tap", "poly", "licon", "npc", "nsdm", "psdm", "li1", "mcon", "met1", "areaid_standardc", "boundary"]
+ORDER = ["nwell", "pwell_pin", "diff", "tap", "poly", "licon", "npc", "nsdm", "psdm", "li1", "mcon", "met1", "areaid_standardc",
+         "areaid_diode", "boundary"]
 
 
 def build(stick, row):
     """The cell for one stick, as a gdstk.Cell. Raises StickError on any fault."""
     check_devices(stick, row)
     shapes = Shapes()
-    has_devices = any(not device.tap and device.columns for device in stick.rows.values())
     contacts, spans = draw_devices(stick, row, shapes)
+    draw_junctions(stick, row, shapes)
     draw_taps(stick, row, shapes)
     draw_routes(stick, row, shapes, contacts, spans)
     draw_row(stick, row, shapes)
@@ -531,7 +597,7 @@ def build(stick, row):
         boxes = [box for net in sorted(shapes.boxes.get(layer, {}), key=lambda net: net or "") for box in shapes.of(layer, net)]
         for polygon in merged(boxes, row, layer):
             cell.add(polygon)
-    labels(stick, row, shapes, cell, has_devices, contacts, spans)
+    labels(stick, row, shapes, cell, contacts, spans)
     return cell
 
 

@@ -24,6 +24,11 @@ class DeviceRow:
     columns: list  # per column: ("contact", net), ("bare", None), ("gate", net), ("break", None) or None
     tap: bool
     line: int
+    junction: tuple = None  # (net, width, height) in um of a diode's junction
+
+    @property
+    def devices(self):
+        return not self.tap and self.junction is None and bool(self.columns)
 
 
 @dataclasses.dataclass
@@ -88,6 +93,13 @@ def _point(path, line, word):
 def _device_row(path, line, kind, words):
     if words == ["tap"]:
         return DeviceRow(kind, [], [], True, line)
+    if words == ["empty"]:
+        return DeviceRow(kind, [], [], False, line)
+    if words and words[0] == "diode":
+        if len(words) != 4 or not re.fullmatch(r"\w+", words[1]):
+            raise StickError(path, line, f"a junction is '{kind} diode NET WIDTH HEIGHT'")
+        width, height = (_number(path, line, word, "junction size") for word in words[2:])
+        return DeviceRow(kind, [], [], False, line, (words[1], width, height))
     if len(words) < 2:
         raise StickError(path, line, f"the {kind} row needs a finger width and its columns")
     widths = [_number(path, line, word, "finger width") for word in words[0].split(",")]
@@ -188,7 +200,7 @@ def read(path):
     stick = Stick(path, name, width, width_line, pins, nets, rows, routes, pads, vias, labels)
 
     # A tight break spans both rows, since it moves every column after it.
-    if not any(row.tap for row in rows.values()):
+    if all(row.devices for row in rows.values()):
         for column in range(max(len(rows["P"].columns), len(rows["N"].columns))):
             ends = [row.columns[column] == ("break", None) if column < len(row.columns) else False for row in rows.values()]
             if any(ends) and not all(ends):
@@ -198,6 +210,8 @@ def read(path):
         for column, entry in enumerate(row.columns):
             if entry and entry[1] is not None and not stick.known(entry[1]):
                 raise StickError(path, row.line, f"unknown net '{entry[1]}' in column {column}")
+        if row.junction and row.junction[0] not in pins:
+            raise StickError(path, row.line, f"the junction's net {row.junction[0]} is no pin")
     for item in [*routes, *pads, *vias, *labels]:
         if not stick.known(item.net):
             raise StickError(path, item.line, f"unknown net '{item.net}'")

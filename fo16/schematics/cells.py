@@ -4,6 +4,8 @@ from dataclasses import dataclass
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
+PDIODE = "sky130_fd_pr__diode_pd2nw_05v5"
+NDIODE = "sky130_fd_pr__diode_pw2nd_05v5"
 LENGTH = 0.15
 
 
@@ -23,6 +25,22 @@ class Device:
     @property
     def terminals(self):
         return (self.drain, self.gate, self.source, self.bulk)
+
+
+@dataclass(frozen=True)
+class Junction:
+    """One kit diode, its anode first as in the kit's subcircuit, with area in um2 and perimeter in um."""
+
+    name: str
+    model: str
+    anode: str
+    cathode: str
+    area: float
+    perimeter: float
+
+    @property
+    def terminals(self):
+        return (self.anode, self.cathode)
 
 
 @dataclass(frozen=True)
@@ -145,6 +163,18 @@ CELLS = (
     ),
     # Wells are tied to the rails in the layout only
     cell("fo16_tap_1", "VGND VPWR"),
+    # Two junctions of 1.57 by 1.275 um
+    cell(
+        "fo16_esddiode_2",
+        "DIODE VGND VNB VPB VPWR",
+        inputs="DIODE",
+        devices=(
+            Junction("DP", PDIODE, "DIODE", "VPB", 2.00175, 5.69),
+            Junction("DN", NDIODE, "VNB", "DIODE", 2.00175, 5.69),
+        ),
+    ),
+    cell("fo16_fill_1", "VGND VNB VPB VPWR"),
+    cell("fo16_fill_4", "VGND VNB VPB VPWR"),
 )
 
 BY_NAME = {item.name: item for item in CELLS}

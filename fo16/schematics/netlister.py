@@ -2,6 +2,8 @@
 
 from pathlib import Path
 
+from .cells import Junction
+
 TOOL = "plain netlister"
 LIBRARY = "fo16"
 PIN_INFO = {"input": "I", "output": "O", "inout": "B"}
@@ -13,6 +15,8 @@ def number(value):
 
 def device_line(device):
     nets = " ".join(device.terminals)
+    if isinstance(device, Junction):
+        return f"X{device.name} {nets} {device.model} area={number(device.area)} perim={number(device.perimeter)}"
     return f"X{device.name} {nets} {device.model} w={number(device.width)} l={number(device.length)}"
 
 

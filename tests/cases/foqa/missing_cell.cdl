@@ -9,3 +9,9 @@
 .ENDS
 .SUBCKT fo16_tap_1 VGND VPWR
 .ENDS
+.SUBCKT fo16_esddiode_2 DIODE VGND VNB VPB VPWR
+.ENDS
+.SUBCKT fo16_fill_1 VGND VNB VPB VPWR
+.ENDS
+.SUBCKT fo16_fill_4 VGND VNB VPB VPWR
+.ENDS

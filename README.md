@@ -39,7 +39,7 @@ The project also needs `signoff`, the sign-off command installed on the machine.
 
 The LEF, Liberty, Verilog and CDL views are also committed in `lef/`, `lib/`, `verilog/` and `cdl/`, each with a first line that names its generator. signoff's rebuilt check holds them equal to the ones just built, so after a change that moves them, run `make` and `make views` and commit the result.
 
-The schematics in `fo16/schematics/cells.py` are turned into Hdl21 modules on the sky130-hdl21 transistors, which are subcircuit calls to `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`. The netlist is written from the elaborated module, because Hdl21 7.0.0 writes no CDL and its SPICE gives W and L with unit suffixes and every model parameter. CI runs the Hdl21 netlister, and each netlist's first line says so. `make NETLISTER=plain` runs the plain Python netlister instead, which writes the same CDL from the same descriptions without the venv.
+The schematics in `fo16/schematics/cells.py` are turned into Hdl21 modules on the sky130-hdl21 transistors, which are subcircuit calls to `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`. sky130-hdl21 7.0.0 gives its diodes as D elements with the parameters `area` and `pj`, which the kit's diode subcircuits don't take, so `fo16/schematics/hdl21_netlist.py` declares `sky130_fd_pr__diode_pd2nw_05v5` and `sky130_fd_pr__diode_pw2nd_05v5` as Hdl21 external modules of its own, with the kit's ports (anode, cathode) and parameters (`area` in um2, `perim` in um). The netlist is written from the elaborated module, because Hdl21 7.0.0 writes no CDL and its SPICE gives W and L with unit suffixes and every model parameter. CI runs the Hdl21 netlister, and each netlist's first line says so. `make NETLISTER=plain` runs the plain Python netlister instead, which writes the same CDL from the same descriptions without the venv.
 
 ## Cells
 
@@ -51,8 +51,11 @@ The schematics in `fo16/schematics/cells.py` are turned into Hdl21 modules on th
 | fo16_schmitt_2 | X = A, with hysteresis | 5.52 | 30.0288 | none in the kit's hd library |
 | fo16_tie_1 | HI = 1, LO = 0 | 1.38 | 7.5072 | sky130_fd_sc_hd__conb_1 |
 | fo16_tap_1 | ties VPB to VPWR and VNB to VGND | 0.46 | 2.5024 | sky130_fd_sc_hd__tapvpwrvgnd_1 |
+| fo16_esddiode_2 | diodes from DIODE to VPB and from VNB to DIODE | 1.84 | 10.0096 | sky130_fd_sc_hd__diode_2 (one diode) |
+| fo16_fill_1 | rails, wells and implants | 0.46 | 2.5024 | sky130_fd_sc_hd__fill_1 |
+| fo16_fill_4 | rails, wells and implants | 1.84 | 10.0096 | sky130_fd_sc_hd__fill_4 |
 
-The areas are the lvs figures of `signoff run signoff/fo16.toml` in CI, and signoff holds the three drivers to the kit's areas as goals (fo16_inv_4 to three sites, because the kit's inv_4 widths need two gates in this row). fo16_inv_4 has two fingers on each side, 1.30 um n and 2.00 um p, so its total widths equal the kit's inv_4. fo16_buf_8 has one finger of 1.28 um n and 1.95 um p in its first stage and four in its second, 5.12 and 7.80 um against the kit's 5.2 and 8.0. The fingers are a little short of the kit's so that li1 can pass between the diffusions on tracks 5 and 8, around the input's landing points. The first stage reaches the second stage's gate bar over met1, because the output straps cross the gap in between. fo16_tie_1 is a cross-coupled pair: HI drives the nfet's gate and LO the pfet's, so no gate is tied to a rail. fo16_tap_1 has no logic and is judged by the rails bench (`benches/rails.sp`), which holds its supply current to 1 nA at each corner. Magic extracts no well junction in a tap cell, so the bench sees a rail short or a stray device but nothing of the wells' own leakage.
+The areas are the lvs figures of `signoff run signoff/fo16.toml` in CI, and signoff holds the three drivers to the kit's areas as goals (fo16_inv_4 to three sites, because the kit's inv_4 widths need two gates in this row). fo16_inv_4 has two fingers on each side, 1.30 um n and 2.00 um p, so its total widths equal the kit's inv_4. fo16_buf_8 has one finger of 1.28 um n and 1.95 um p in its first stage and four in its second, 5.12 and 7.80 um against the kit's 5.2 and 8.0. The fingers are a little short of the kit's so that li1 can pass between the diffusions on tracks 5 and 8, around the input's landing points. The first stage reaches the second stage's gate bar over met1, because the output straps cross the gap in between. fo16_tie_1 is a cross-coupled pair: HI drives the nfet's gate and LO the pfet's, so no gate is tied to a rail. fo16_tap_1, fo16_fill_1 and fo16_fill_4 have no logic and are judged by the rails bench (`benches/rails.sp`), which gives each cell a supply of its own and holds its current to 1 nA at each corner. Magic extracts no well junction in these cells, so the bench sees a rail short or a stray device but nothing of the wells' own leakage. The fills hold the rails with li1 beneath, the nwell and both implants at the library's common heights, and the markers, so a gap filled between any two cells keeps the wells and implants running. With no diffusion, a fill marks its pwell with a 0.17 um square of the pwell pin layer (122/16) under its VNB label, because Magic makes pwell only around diffusion and taps.
 
 fo16_ebufn_8 is not a stacked tri-state driver like the kit's ebufn_8. A NAND of A and TE drives the output pfet and a NOR of A and TE_B the output nfet, so each output device stands alone: 4.0 um of pfet and 2.2 um of nfet, which drive about as hard as the kit's two stacks of 8 and 5.2 um. It has three diffusion runs, each with its own finger widths: the output stage (2.00 um p, 1.10 um n), the NAND (1.00 and 0.75 um) and the NOR with the enable inverter (2.00 and 0.65 um). Two tight breaks between them fit the cell in ten sites, 5% under the kit's area. The output's n fingers stay at 1.10 um, so that the NOR's output can be carried over them on poly to its contact beside the output strap. The A gates of the NAND and the NOR face each other across a break, so one pair of poly contacts in the break feeds both.
 
@@ -69,11 +72,13 @@ The table below is printed by `python -m fo16.bench.compare`, which reads the co
 
 fo16's pfets are regular-Vt and the kit's high-Vt, which makes fo16's rising edges faster and its leakage higher. fo16_buf_8 is 2 and 4% slower than the kit's buf_8. Its first stage is one finger against the kit's three, and a second finger would need a seventh site.
 
+fo16_esddiode_2 puts a rail diode on a pad-side net: a p+ junction in the nwell from DIODE to VPB (`sky130_fd_pr__diode_pd2nw_05v5`) and an n+ junction in the pwell from VNB to DIODE (`sky130_fd_pr__diode_pw2nd_05v5`). Each junction is 1.57 by 1.275 um (2.00 um2, 5.69 um of perimeter) under areaid.diode (81/23), without which Magic makes no diode, with twelve licons under one li1 plate that joins both junctions as the DIODE pin. The cell has no taps of its own, like every fo16 cell but the tap. The diode bench (`benches/esd.sp`) forces 1 mA into DIODE and then draws it out, and holds DIODE at each rail for the leakage. In the spec table of `signoff run signoff/fo16.toml`, DIODE clamps 0.941 V above VPWR and 0.865 V below VGND at tt, and 0.767 and 0.757 V at ss, and leaks 0.0018 nA at tt and 0.027 nA at ss. A DC sweep of DIODE's voltage (`python -m fo16.bench.esd`) is the second method, and agrees to the millivolt. The Liberty gives DIODE's capacitance (charge over swing, 4.5 fF at tt) and its leakage in each state, and its Verilog model has no logic. The LEF's ANTENNADIFFAREA and ANTENNAGATEAREA are those that Magic writes, 4.0035 and 2.00175 um2.
+
 fo16_schmitt_2 is the receiver: a six-transistor Schmitt trigger and an output inverter, with thresholds at 0.58 and 0.42 of the supply at tt in the spec table of `signoff run signoff/fo16.toml`. It also takes twelve sites, because its two feedback drains are strapped across the cell to the far rail at opposite ends, and the output inverter then needs a diffusion run of its own. Its thresholds are rows of the locked specification, measured by `benches/schmitt.sp` in signoff's spec check at tt and ss. The ff corner is not judged until its own configuration exists. Its datasheet is `doc/datasheets/fo16_schmitt_2.md`, written by `make datasheet` after `make signoff`.
 
 Every signal pin gives a router two or more landing points on the routing tracks, with room to leave the cell on met1, as "Stick diagrams" sets out. `python -m fo16.layout.access build/fo16/gds/CELL.gds` lists them, and with `--mcons` it also counts the mcons on each li1 to met1 connection against the most that fit.
 
-The eight-lane bank in `block/` places and routes every central cell with OpenROAD (`make block`, described in "The bank"), and signoff's routed check judges it. `make` installs foqa into the tools venv, so `foqa check --lib build/fo16` runs every check after the set-up, and `foqa lefgds`, `grid`, `wells`, `pins`, `contacts` or `abut` runs one ("foqa" describes them). `make test` runs `foqa check` on fo16 after the build and fails unless it finds nothing. The rest of the library is not built yet. `signoff/pending` lists each of them.
+The eight-lane bank in `block/` places and routes every cell of the library with OpenROAD (`make block`, described in "The bank"): the central cells, an fo16_esddiode_2 on each of its sixteen pad-side ports, and the fills in every gap. signoff's routed check judges it. `make` installs foqa into the tools venv, so `foqa check --lib build/fo16` runs every check after the set-up, and `foqa lefgds`, `grid`, `wells`, `pins`, `contacts` or `abut` runs one ("foqa" describes them). `make test` runs `foqa check` on fo16 after the build and fails unless it finds nothing. fo16_buf_16 is not built yet, and `signoff/pending` lists it.
 
 ## Documents
 

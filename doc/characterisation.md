@@ -24,7 +24,7 @@ The units and thresholds are those of the kit's hd library.
 | loads | 7, geometric from 0.5 fF to the load at which the slower output edge reaches 1.5 ns of slew at 0.01 ns input slew |
 | pin capacitance | charge over swing at 0.01 ns and 0.5 fF, per input edge; `capacitance` is their mean |
 | internal energy | per output edge, the energy drawn from VPWR over the edge's window, less the standing power over the window and, on a rising output, the load's CV2 |
-| leakage | DC operating point of each input state at gmin 1e-15, all sources; `cell_leakage_power` is their mean |
+| leakage | DC operating point of each input state at gmin 1e-15, the supply times the current that returns through the sources at 0 V; `cell_leakage_power` is their mean |
 
 Energy is counted where it is drawn, from VPWR, because VGND at 0 V delivers none. A rising output takes its load's charge from VPWR, so the load's CV2 comes off the rising edge and the falling edge keeps only the cell's own energy. The input's charge is not internal energy, but the part of it that returns through VPWR (through the p devices' gate overlap, or the 2 fF of the inverting test case below) is drawn while the input falls and given back while it rises. It shows on each edge with opposite signs and cancels over a cycle.
 
@@ -50,6 +50,14 @@ Extraction with capacitance alone left out the resistance of the gate fingers, t
 | fo16_schmitt_2 | 10 | 169.5, 223.0 | 187.1, 243.8 | 10.4%, 9.3% | 170.6, 224.4 | 188.6, 245.3 | 10.6%, 9.3% |
 
 fo16_inv_4 has no long wire, so its gain is the floor that the other drivers are held to. Most of that floor is in the supply straps and the gate fingers. Setting every resistor of fo16_inv_4's rail nets to 0.01 ohm in its rc netlist took 5.3 ps off the rising delay, and doing the same to its signal nets took 3.2 ps. fo16_ebufn_8 still gained 12.1% on its rising edge after its output strap and gate contacts had been widened, and the same change to its rail nets took 12.0 ps off: its output pfets carry twice fo16_inv_4's load through supply straps of the same size. Widening the supply straps where the cell had room, across the break beside the output stage in fo16_ebufn_8 and at the ends of fo16_buf_8, brought both to the floor or under it. fo16_buf_8's gate bar is a 0.72 um poly bar fed at two contacts from met1 taken off the first stage's drain straps.
+
+## Diodes
+
+fo16_esddiode_2 has an input and no output, so it gets no table. Its Liberty gives DIODE's leakage in each state and its capacitance, charge over swing on a ramp at 0.01 ns, which signoff does not simulate again (the cell is judged by the esd bench in place of the logic and arcs checks).
+
+The kit's diode subcircuits carry a series resistance of 600 or 981 pohm divided by the junction's area in um2, so a 2 um2 junction has a few tenths of a nanoohm. A current read at a source held at 1.8 V then rounds to steps of 2^-21 A (0.48 uA), one step of the node voltage in double precision over that resistance. Read at VPWR and at DIODE, the leakage with DIODE high came out as 1,717 nW where the junction leaks about 12 fW. Every source of the static run stands at 0 V or at the supply, so the leakage is taken as the supply times the current that returns through the sources at 0 V, whose readings don't round. On the other cells this moved the leakage by under 0.01%. DIODE's charge is read from the start of each ramp to 0.1 ns after it, before the rounding adds up over the nanosecond that DIODE holds at the supply. Over that whole nanosecond it took 0.27 fF off the rising edge's 4.5 fF.
+
+At tt, DIODE's capacitance is 4.50 fF rising and 4.53 fF falling in the built tt Liberty. The hand figure is 4.53 fF: the depletion charge of both junctions' area and sidewall terms between DIODE at 0 V and at 1.8 V (the integral of cj A / (1 + V / pb)^mj and its sidewall twin, with the kit's cj, mj, pb, cjsw, mjsw and php at tt), 3.76 fF, and the 0.77 fF that extraction puts on DIODE's li1. `tests/test_esd.py` holds the Liberty to it within 3%.
 
 ## Three-state outputs
 
@@ -88,6 +96,8 @@ A run that can't give a figure stops the whole characterisation, and no Liberty 
 | the same | Z held off, enable and disable delays, leakage | 10.5 fF; enable and disable from the switches' thresholds and RC; V2 / R of a 100 Mohm pull-up in each state that leaves Z low |
 | pull-ups of 110 and 100 kohm | lightest load | no table, and a table |
 | a low level of 0.111 and 0.087 of the supply | static levels | refused, and accepted |
+| an input with no output behind 0.5 nohm, then 1 Gohm to VGND, 4 fF to VNB and 1 fF to VPB | leakage and pin capacitance | V2 / R with DIODE high and none with it low, 5 fF on both edges, within 2% |
+| the kit's two junctions of fo16_esddiode_2's size, with no wiring | pin capacitance | the same charge rising and falling, within 1.5% |
 
 A switch closes between two time points, so the energy of an edge can be off by half a time step of the switch's current (0.8 fJ through 20 kohm). The tests allow that and no more, which is far less than the 32 fJ that a swapped edge would move.
 

@@ -39,6 +39,8 @@ A `|` in a gate column of both rows is a tight diffusion break. The contacts on 
 | `P W COLUMNS`, `N W COLUMNS` | a device row: finger width in um, then one entry per column |
 | `P W1,W2,... COLUMNS` | the same, with a finger width for each diffusion run, left to right |
 | `P tap`, `N tap` | a tap under the rail in place of devices (n-tap to VPWR, p-tap to VGND) |
+| `P empty`, `N empty` | no devices in that row, as in a fill cell |
+| `P diode NET W H`, `N diode NET W H` | a diode junction W by H um in place of devices, p+ in the nwell or n+ in the pwell, with NET a pin |
 | `poly NET POINT POINT ...` | a poly route through the points, straight across or up |
 | `li1 NET POINT POINT ...` | an li1 route, the same way |
 | `met1 NET POINT POINT ...` | a met1 route, 0.23 um wide, for inner nets only; its ends stop 0.145 um past the last point, room for an mcon's met1 end enclosure |
@@ -65,10 +67,11 @@ The width of a finger can't change within a run. A step in the diffusion at a sh
 
 - Diffusion for each run of columns, with 0.135 um left to the cell's sides, so that neighbours stay 0.27 um apart.
 - On each contact column, as many licons as fit along the finger at a 0.34 um pitch, and an li1 strap over them. A strap of VPWR or VGND runs on to its rail, across the cell if the contact is in the other row, as a Schmitt trigger's feedback drain is. Fingers must be at least 0.63 um wide, so every column holds two cuts. A `~` in a contact column leaves the diffusion there uncontacted, for devices in series.
+- For a junction, diffusion W by H um centred across the cell against the row's outer edge (as fingers are), areaid.diode (81/23) over it, as many licons as fit at a 0.34 um pitch 0.06 um inside it, and an li1 plate 0.08 um around them. When both rows hold junctions of one net, one li1 plate runs over both and the gap between. The width must be a whole number of 10 nm, so that the junction stays on the grid when centred.
 - On each pad, one licon, a poly pad and an li1 pad. A pad next to a gate of its own net grows onto it. Every cell with pads gets an npc band across the gap track, and a pad below it gets a strip of npc up to the band. A poly contact stays 0.11 um clear of psdm (licon.9), which keeps pads on track 6 or below, and 0.19 um clear of diffusion (licon.14), which keeps them out of the track just above a wide n finger.
 - At each `mcon`, the largest array at the kit's 0.36 um pitch that fits inside both the li1 and the met1 of the net there, with met1 0.06 um past the mcons along the array's axis and 0.03 um across it.
 - The rails (met1 0.96 um wide, li1 beneath, mcon pairs at every site), the nwell over the upper half and 0.19 um past the cell's sides and top, nsdm below y = 2.41 and psdm above, areaid.standardc and the prBoundary.
-- A label on every li1 piece of each pin, VPWR and VGND on the met1 rails, VPB on the nwell and VNB on the pwell under the n diffusion.
+- A label on every li1 piece of each pin, VPWR and VGND on the met1 rails, VPB on the nwell and VNB on the pwell under the n diffusion. Magic makes pwell only around diffusion and taps, so a cell with neither gets a 0.17 um square of the pwell pin layer (122/16) in the middle of the n row's place, and VNB goes there.
 
 The generator stops on the first fault and writes nothing. Each message names the file and line, for example:
 
@@ -76,7 +79,7 @@ The generator stops on the first fault and writes nothing. Each message names th
 error: fo16/sticks/fo16_inv_4.stick:7: unknown net 'Q' in column 2
 ```
 
-It also refuses a gate on a contact column, a gate on a rail, a missing device row, a width that is not whole sites, a finger outside 0.63 um to the room in its row, more or fewer finger widths than runs, a break in one row only or on a contact column, columns that run past the cell, a pad above the gap track or too close to diffusion, a pad beside another net's gate, a route narrower than its layer allows, an mcon where no mcon of its net fits, a label on a net that is no pin or away from the pin's li1, and poly, li1 or met1 of two nets that touch.
+It also refuses a gate on a contact column, a gate on a rail, a missing device row, a width that is not whole sites, a finger outside 0.63 um to the room in its row, more or fewer finger widths than runs, a break in one row only or on a contact column, columns that run past the cell, a pad above the gap track or too close to diffusion, a pad beside another net's gate, a junction off the grid, too large for its row or too small for a licon, a point on a row with no devices, a route narrower than its layer allows, an mcon where no mcon of its net fits, a label on a net that is no pin or away from the pin's li1, and poly, li1 or met1 of two nets that touch.
 
 ## Pins and inner met1
 
