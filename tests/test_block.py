@@ -23,7 +23,7 @@ def built():
 def test_routed_bank_holds_the_netlist(capsys):
     built()
     assert instances.main(["--netlist", str(ROOT / "block" / "bank.v"), "--odb", str(ODB)]) == 0
-    assert "42 instances of bank.v in 6_final.odb" in capsys.readouterr().out
+    assert "58 instances of bank.v in 6_final.odb" in capsys.readouterr().out
 
 
 def test_dropped_instance_is_caught(tmp_path, capsys):
@@ -38,6 +38,16 @@ def test_dropped_instance_is_caught(tmp_path, capsys):
     assert "differs: out_buf_3 (fo16_buf_8) is in the database and not in the netlist" in capsys.readouterr().out
 
 
+def test_diode_outside_the_netlist_is_caught(tmp_path, capsys):
+    built()
+    lines = (ROOT / "block" / "bank.v").read_text().splitlines(keepends=True)
+    kept = [line for line in lines if " out_esd_5 " not in line]
+    assert len(kept) == len(lines) - 1
+    (tmp_path / "bank.v").write_text("".join(kept))
+    assert instances.main(["--netlist", str(tmp_path / "bank.v"), "--odb", str(ODB)]) == 1
+    assert "differs: out_esd_5 (fo16_esddiode_2) is in the database and not in the netlist" in capsys.readouterr().out
+
+
 NETLIST = {"u1": "fo16_inv_4", "u2": "fo16_buf_8"}
 
 
@@ -50,8 +60,47 @@ def test_differences(database, words):
     assert instances.differences(NETLIST, database) == [words]
 
 
-def test_fillers_may_be_added():
-    assert instances.differences(NETLIST, NETLIST | {"TAP_1": "fo16_tap_1", "FILLER_0_1": "fo16_tap_1"}) == []
+@pytest.mark.parametrize("added", [
+    {"TAP_1": "fo16_tap_1"},
+    {"FILLER_0_1": "fo16_fill_1"},
+    {"FILLER_0_2": "fo16_fill_4"},
+    {"TAP_1": "fo16_tap_1", "FILLER_0_1": "fo16_fill_1", "FILLER_0_2": "fo16_fill_4"},
+])
+def test_taps_and_fills_may_be_added(added):
+    assert instances.differences(NETLIST, NETLIST | added) == []
+
+
+@pytest.mark.parametrize("name, master", [
+    ("ANTENNA_1", "fo16_esddiode_2"),
+    ("FILLER_0_3", "fo16_esddiode_2"),
+    ("FILLER_0_4", "fo16_inv_4"),
+    ("FILLER_0_5", "fo16_buf_8"),
+    ("FILLER_0_6", "fo16_fill_2"),
+])
+def test_no_other_master_may_be_added(name, master):
+    database = NETLIST | {"FILLER_0_1": "fo16_fill_1", name: master}
+    assert instances.differences(NETLIST, database) == [f"{name} ({master}) is in the database and not in the netlist"]
+
+
+# A netlist instance of a tap or fill master is held to the netlist like any other
+WITH_DIODE = NETLIST | {"esd": "fo16_esddiode_2", "gap": "fo16_fill_1", "tie": "fo16_tap_1"}
+
+
+@pytest.mark.parametrize("name, master, words", [
+    ("esd", "fo16_fill_4", "esd is a fo16_esddiode_2 in the netlist and a fo16_fill_4 in the database"),
+    ("esd", "fo16_tap_1", "esd is a fo16_esddiode_2 in the netlist and a fo16_tap_1 in the database"),
+    ("gap", "fo16_fill_4", "gap is a fo16_fill_1 in the netlist and a fo16_fill_4 in the database"),
+    ("tie", "fo16_fill_1", "tie is a fo16_tap_1 in the netlist and a fo16_fill_1 in the database"),
+    ("u1", "fo16_fill_1", "u1 is a fo16_inv_4 in the netlist and a fo16_fill_1 in the database"),
+])
+def test_changed_master_is_caught(name, master, words):
+    assert instances.differences(WITH_DIODE, WITH_DIODE | {name: master}) == [words]
+
+
+@pytest.mark.parametrize("name", ["esd", "gap", "tie"])
+def test_dropped_instance_of_added_master_is_caught(name):
+    database = {other: master for other, master in WITH_DIODE.items() if other != name} | {"FILLER_0_1": "fo16_fill_4"}
+    assert instances.differences(WITH_DIODE, database) == [f"{name} ({WITH_DIODE[name]}) is in the netlist and not in the database"]
 
 
 @pytest.mark.parametrize("case, words", [
@@ -83,7 +132,9 @@ INSTANCE EDGE_0 fo16_tap_1 0.46 5.44 4.6 5.44
 INSTANCE TAP_0 fo16_tap_1 0.46 5.44 30.0 5.44
 INSTANCE EDGE_1 fo16_tap_1 0.46 5.44 4.6 10.88
 INSTANCE TAP_1 fo16_tap_1 0.46 5.44 20.0 10.88
-INSTANCE FILLER_0 fo16_tap_1 0.46 5.44 5.06 5.44
+INSTANCE FILLER_0 fo16_fill_1 0.46 5.44 5.06 5.44
+INSTANCE FILLER_1 fo16_fill_4 1.84 5.44 7.82 5.44
+INSTANCE FILLER_2 fo16_fill_4 1.84 5.44 9.66 5.44
 FROM a
 Startpoint: a (input port clocked by io)
 Endpoint: y (output port clocked by io)
@@ -98,11 +149,13 @@ Endpoint: x (output port clocked by io)
 def test_report_reads_and_writes():
     figures = {"tt": report.read(PRINTED, "tt"), "ss": report.read(PRINTED.replace("0.1234", "0.1500"), "ss")}
     assert figures["tt"]["paths"] == {"a": ("y", 0.1234), "b[1]": ("x", 0.2)}
-    text = report.text(figures, 593, {"u1": "fo16_inv_4", "u2": "fo16_buf_8"})
-    # 22.5216 um2 of netlist cells in 36.8 by 10.88 um; the longest stretch with no tap is from x = 5.06 to 30.0
+    text = report.text(figures, 593, (0, 1), {"u1": "fo16_inv_4", "u2": "fo16_buf_8"})
+    # 22.5216 um2 of netlist cells in 36.8 by 10.88 um. The fills are no taps, so the longest stretch with no tap
+    # is from x = 5.06 to 30.0.
     assert "| netlist cells | 2, 22.5 um2, 5.6% of the core |" in text
     assert "| die | 46.00 x 54.40 um, 2502.4 um2 |" in text
-    assert "| taps | 4 fo16_tap_1, at most 24.94 um apart along a row |" in text and "| fillers | 1 fo16_tap_1 |" in text
+    assert "| taps | 4 fo16_tap_1, at most 24.94 um apart along a row |" in text and "| fills | 2 fo16_fill_4, 1 fo16_fill_1 |" in text
+    assert "| antenna violations | 0 nets, 1 pins |" in text
     assert "| a | y | 0.123 | 0.150 |" in text
 
 
@@ -121,7 +174,7 @@ def test_report_refuses_missing_or_garbled_lines(old, new, words):
 def test_report_needs_every_path_at_both_corners():
     figures = {"tt": report.read(PRINTED, "tt"), "ss": report.read(PRINTED.split("FROM b[1]")[0], "ss")}
     with pytest.raises(report.ReportError, match=r"no ss path from b\[1\]"):
-        report.text(figures, 593, {"u1": "fo16_inv_4"})
+        report.text(figures, 593, (0, 1), {"u1": "fo16_inv_4"})
 
 
 CORE = (4.6, 5.44, 41.4, 16.32)
@@ -148,6 +201,14 @@ def test_row_with_no_tap():
         report.tap_gap(taps([4.6, 20.0, 40.94], []), CORE)
 
 
+def test_fills_are_no_taps():
+    fill = {"FILLER_1_0": ("fo16_fill_4", 1.84, 5.44, 4.6, 10.88)}
+    with pytest.raises(report.ReportError, match="no tap in the rows at y = 10.88 um"):
+        report.tap_gap(taps([4.6, 20.0, 40.94], []) | fill, CORE)
+    with pytest.raises(report.ReportError, match="no fo16_tap_1 in the block"):
+        report.tap_gap(fill, CORE)
+
+
 def test_wire_length(tmp_path):
     log = tmp_path / "route.log"
     log.write_text("Total wire length = 600 um.\nTotal wire length on LAYER met1 = 146 um.\nTotal wire length = 593 um.\n")
@@ -155,6 +216,25 @@ def test_wire_length(tmp_path):
     log.write_text("no total here\n")
     with pytest.raises(report.ReportError, match="gives no total wire length"):
         report.wire_length(log)
+
+
+ROUTE_LOG = """[INFO ANT-0002] Found 3 net violations.
+[INFO ANT-0001] Found 4 pin violations.
+[INFO DRT-0199]   Number of violations = 0.
+[INFO ANT-0002] Found 0 net violations.
+[INFO ANT-0001] Found 1 pin violations.
+"""
+
+
+def test_antenna_violations(tmp_path):
+    log = tmp_path / "route.log"
+    log.write_text(ROUTE_LOG)
+    assert report.antenna_violations(log) == (0, 1)
+    log.write_text(ROUTE_LOG.replace("Found 0 net violations", "Found no net violations").replace("Found 3 net", "Found x net"))
+    with pytest.raises(report.ReportError, match="gives no count of antenna net violations"):
+        report.antenna_violations(log)
+    with pytest.raises(report.ReportError, match="cannot read"):
+        report.antenna_violations(tmp_path / "none.log")
 
 
 def test_ports_in_bus_order():

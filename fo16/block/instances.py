@@ -8,7 +8,9 @@ from pathlib import Path
 from . import openroad
 
 ROOT = Path(__file__).resolve().parents[2]
-FILLER = "fo16_tap_1"  # the taps and fillers that the flow adds
+TAP = "fo16_tap_1"
+FILLS = ("fo16_fill_4", "fo16_fill_1")
+ADDED = {TAP, *FILLS}  # the only masters that the flow may add
 KEYWORDS = {"module", "input", "output", "inout", "wire", "reg", "assign", "endmodule"}
 
 
@@ -57,8 +59,8 @@ def database_instances(odb):
     return found
 
 
-def differences(netlist, database, filler=FILLER):
-    """Every instance that the database dropped, changed or added. Only fillers may be added."""
+def differences(netlist, database, added=ADDED):
+    """Every instance that the database dropped, changed or added. Only taps and fills may be added."""
     found = []
     for name, cell in sorted(netlist.items()):
         if name not in database:
@@ -66,7 +68,7 @@ def differences(netlist, database, filler=FILLER):
         elif database[name] != cell:
             found.append(f"{name} is a {cell} in the netlist and a {database[name]} in the database")
     for name, master in sorted(database.items()):
-        if name not in netlist and master != filler:
+        if name not in netlist and master not in added:
             found.append(f"{name} ({master}) is in the database and not in the netlist")
     return found
 
@@ -85,7 +87,7 @@ def main(argv=None):
     for line in found:
         print(f"differs: {line}")
     added = sum(1 for name in database if name not in netlist)
-    print(f"{len(netlist)} instances of {args.netlist.name} in {args.odb.name}, and {added} fillers and taps; {len(found)} differences")
+    print(f"{len(netlist)} instances of {args.netlist.name} in {args.odb.name}, and {added} taps and fills; {len(found)} differences")
     return 1 if found else 0
 
 

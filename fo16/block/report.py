@@ -6,11 +6,10 @@ import re
 import sys
 from pathlib import Path
 
-from . import openroad
+from . import instances, openroad
 
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}
-FILLER = "fo16_tap_1"
 COMMAND = "make block bank-report"
 
 SCRIPT = """
@@ -79,25 +78,43 @@ def read(printed, what):
     return found
 
 
-def wire_length(log):
-    """The detailed router's last total, in um."""
+def log_text(log):
     try:
-        totals = re.findall(r"^Total wire length = (\d+) um", Path(log).read_text(), re.M)
+        return Path(log).read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise ReportError(f"cannot read {log} ({error.__class__.__name__})") from None
+
+
+def wire_length(log):
+    """The detailed router's last total, in um."""
+    totals = re.findall(r"^Total wire length = (\d+) um", log_text(log), re.M)
     if not totals:
         raise ReportError(f"{log} gives no total wire length")
     return int(totals[-1])
 
 
-def tap_gap(instances, core):
+def antenna_violations(log):
+    """Nets and pins over the antenna rule in the last check_antennas of the routing log."""
+    printed = log_text(log)
+    found = []
+    for kind in ("net", "pin"):
+        counts = re.findall(rf"^\[INFO ANT-\d+\] Found (\d+) {kind} violations\.", printed, re.M)
+        if not counts:
+            raise ReportError(f"{log} gives no count of antenna {kind} violations")
+        found.append(int(counts[-1]))
+    return tuple(found)
+
+
+def tap_gap(placed, core):
     """The longest stretch of a row with no tap, in um: between two taps, or from a tap to the row's end."""
     rows = collections.defaultdict(list)
-    for name, (master, width, _, x, y) in instances.items():
-        if master == FILLER and not name.startswith("FILLER"):
+    for master, width, _, x, y in placed.values():
+        if master == instances.TAP:
             rows[y].append((x, x + width))
     x0, y0, x1, y1 = core
-    height = next(height for master, _, height, *_ in instances.values() if master == FILLER)
+    height = next((height for master, _, height, *_ in placed.values() if master == instances.TAP), None)
+    if height is None:
+        raise ReportError(f"no {instances.TAP} in the block")
     wanted = [round(y0 + height * k, 3) for k in range(round((y1 - y0) / height))]
     lacking = [y for y in wanted if y not in {round(y, 3) for y in rows}]
     if lacking:
@@ -115,19 +132,19 @@ def port_key(name):
     return bus, int(bit or 0)
 
 
-def text(figures, length, netlist_cells):
+def text(figures, length, antennas, netlist_cells):
     tt = figures["tt"]
     (x0, y0, x1, y1), (c0, d0, c1, d1) = tt["die"], tt["core"]
     core_area = (c1 - c0) * (d1 - d0)
     counts = collections.Counter(master for master, *_ in tt["instances"].values())
     logic = sum(width * height for name, (_, width, height, *_) in tt["instances"].items() if name in netlist_cells)
-    fillers = {name for name in tt["instances"] if name.startswith("FILLER")}
+    fills = ", ".join(f"{counts[master]} {master}" for master in instances.FILLS)
     lines = [
         "<!-- Written by fo16/block/report.py from the routed bank; do not edit. -->",
         "# fo16 bank, routed",
         "",
         f"Made by `{COMMAND}` after `make`. The figures are OpenROAD's reading of `build/block/6_final.odb`, the detailed router's wire "
-        "length, and OpenSTA's worst path from each input port with the parasitics that the flow extracted "
+        "length, the antenna check after routing, and OpenSTA's worst path from each input port with the parasitics that the flow extracted "
         "(`6_final.spef`, the same at both corners) and the constraints of `block/bank.sdc`.",
         "",
         "| figure | value |",
@@ -135,9 +152,10 @@ def text(figures, length, netlist_cells):
         f"| die | {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.1f} um2 |",
         f"| core | {c1 - c0:.2f} x {d1 - d0:.2f} um, {core_area:.1f} um2 |",
         f"| netlist cells | {len(netlist_cells)}, {logic:.1f} um2, {100 * logic / core_area:.1f}% of the core |",
-        f"| taps | {counts[FILLER] - len(fillers)} fo16_tap_1, at most {tap_gap(tt['instances'], tt['core']):.2f} um apart along a row |",
-        f"| fillers | {len(fillers)} fo16_tap_1 |",
+        f"| taps | {counts[instances.TAP]} {instances.TAP}, at most {tap_gap(tt['instances'], tt['core']):.2f} um apart along a row |",
+        f"| fills | {fills} |",
         f"| wire length | {length} um |",
+        f"| antenna violations | {antennas[0]} nets, {antennas[1]} pins |",
         "",
         "| cell | count |",
         "|---|---|",
@@ -154,8 +172,6 @@ def text(figures, length, netlist_cells):
 
 
 def main(argv=None):
-    from . import instances
-
     parser = argparse.ArgumentParser(prog="python -m fo16.block.report", description=__doc__.split(":", 1)[1].strip())
     parser.add_argument("--block", type=Path, default=ROOT / "build" / "block")
     parser.add_argument("--lib", type=Path, default=ROOT / "build" / "fo16" / "lib")
@@ -175,7 +191,8 @@ def main(argv=None):
             except openroad.OpenroadError as error:
                 raise ReportError(f"{corner}: {error}") from None
             figures[key] = read(printed, corner)
-        report = text(figures, wire_length(args.block / "5_2_route.log"), netlist)
+        log = args.block / "5_2_route.log"
+        report = text(figures, wire_length(log), antenna_violations(log), netlist)
     except (ReportError, instances.InstanceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -27,11 +27,17 @@ export PDN_TCL ?= $(PLATFORM_DIR)/pdn.tcl
 export TAP_CELL_NAME = fo16_tap_1
 export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
 
-# The only filler until the core's fill cells exist
-export FILL_CELLS = fo16_tap_1
+# Taps only where tapcell.tcl puts them, fills in every other gap
+export FILL_CELLS = fo16_fill_4 fo16_fill_1
+
+# Antenna repair is off. repair_antennas takes any CORE ANTENNACELL as its diode, so it would add
+# fo16_esddiode_2 cells that the netlist does not hold. check_antennas still reports after routing.
+export SKIP_ANTENNA_REPAIR = 1
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 
 # Place and route
-export PLACE_DENSITY ?= 0.50
+# The cells take 56% of the core that the taps leave free, so global placement needs a target above that.
+export PLACE_DENSITY ?= 0.65
 export MIN_ROUTING_LAYER ?= met1
 export MIN_CLK_ROUTING_LAYER ?= met3
 export MAX_ROUTING_LAYER ?= met5

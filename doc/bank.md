@@ -1,6 +1,6 @@
 # The bank
 
-The bank is the block that shows fo16's central cells routing in a real design. It holds eight pad lanes. Each lane has an output path, where fo16_inv_4 and fo16_buf_8 drive a fo16_ebufn_8 onto the lane's pad output, and an input path, where fo16_schmitt_2 cleans the pad's input and fo16_inv_4 drives it into the core. One fo16_buf_8 fans the shared output enable out to the eight fo16_ebufn_8 cells, and one fo16_tie_1 drives the bank's two identification outputs. The netlist is structural Verilog (`block/bank.v`) with every instance by name, 42 in all.
+The bank is the block that shows fo16's central cells routing in a real design. It holds eight pad lanes. Each lane has an output path, where fo16_inv_4 and fo16_buf_8 drive a fo16_ebufn_8 onto the lane's pad output, and an input path, where fo16_schmitt_2 cleans the pad's input and fo16_inv_4 drives it into the core. One fo16_buf_8 fans the shared output enable out to the eight fo16_ebufn_8 cells, and one fo16_tie_1 drives the bank's two identification outputs. Each of the sixteen pad-side ports (pad_out and pad_in) has its own fo16_esddiode_2 in its lane (out_esd_0 on pad_out[0], in_esd_0 on pad_in[0], and so on), which clamps the port to the rails. The netlist is structural Verilog (`block/bank.v`) with every instance by name, 58 in all.
 
 ## Ports
 
@@ -32,10 +32,11 @@ The flow is told to keep the netlist exactly as written:
 | DONT_BUFFER_PORTS = 1 | no buffers at the ports |
 | SKIP_REPAIR_TIE_FANOUT = 1 | fo16_tie_1 stays the one tie cell |
 | OR_SEED = 1 | the detailed router's seed. Placement takes no seed; two runs, on 4 and on 2 threads, gave the same report |
+| SKIP_ANTENNA_REPAIR = 1 and SKIP_ANTENNA_REPAIR_POST_DRT = 1, in the platform | repair_antennas takes any CORE ANTENNACELL as its diode, so it would add fo16_esddiode_2 cells that the netlist does not hold |
 
-OpenROAD's global_connect skips an instance marked dont_touch, so `block/dont_touch.tcl` joins the supply pins first and marks the instances after. The taps and fillers that come later are joined by the PDN step.
+OpenROAD's global_connect skips an instance marked dont_touch, so `block/dont_touch.tcl` joins the supply pins first and marks the instances after. The diodes are marked with the rest. The taps and fills that come later are joined by the PDN step. With antenna repair off, the check_antennas that the flow runs after detailed routing is the only antenna check. `make bank-report` gives its counts of nets and pins over the rule, which were zero in the run of `reports/bank.md`. Nothing fails the build on a violation, so the report is where one shows.
 
-`make block` ends with `python -m fo16.block.instances`, which reads the instance list of `6_final.odb` through OpenROAD and compares it with the netlist. Any instance that is dropped, changed to another cell or added fails the build, except the fo16_tap_1 taps and fillers that the flow adds. `tests/test_block.py` applies `tests/faults/bank_dropped_instance.patch` to a copy of the netlist and requires the comparison to fail.
+`make block` ends with `python -m fo16.block.instances`, which reads the instance list of `6_final.odb` through OpenROAD and compares it with the netlist. Any instance that is dropped, changed to another cell or added fails the build. The one exception is an added instance of fo16_tap_1, fo16_fill_1 or fo16_fill_4, which are the taps and fills that the flow places. An instance of the netlist is held to its own cell whatever that cell is, so a diode of the netlist that turns into a fill fails as well. `tests/test_block.py` applies `tests/faults/bank_dropped_instance.patch` to a copy of the netlist, and removes one diode from another copy, and requires the comparison to fail on each.
 
 ## The platform
 
@@ -47,7 +48,8 @@ OpenROAD's global_connect skips an instance marked dont_touch, so `block/dont_to
 | tracks | met1 horizontal at 0.34 um from 0.17 um; li1, met2 vertical at 0.46 um from 0.23 um; met3 to met5 as the kit's technology LEF gives them |
 | power | met1 followpins 0.96 um wide on the cells' rails, met4 straps 1.6 um wide at 13.8 um, met5 straps 1.6 um wide at 13.6 um |
 | taps | fo16_tap_1 at both ends of every row and in a checkerboard of 14 um between, so taps stand at most 28 um apart along a row |
-| fill | fo16_tap_1, until the core's fill cells exist |
+| fill | fo16_fill_4, then fo16_fill_1 in the gaps that remain, so fo16_tap_1 stands only where the tap rule puts it |
+| placement density | 0.65 |
 | pins | met2 and met3 |
 
 The die is 46.00 by 54.40 um and the core 80 sites by 8 rows, both on the routing grid. The core's origin is a whole number of sites and rows from the die's, so that every cell's tracks line up with the flow's.
