@@ -229,7 +229,7 @@ After the first six cells landed, their GDS was measured and rendered beside the
 Review after the routed bank
 ----------------------------
 
-Once the bank routed, the core cells' rows were set from a simulation of the kit's diode models, and a second reviewer worked the changes through the plan. These rows cover the no-logic core cells.
+Once the bank routed, the core cells' rows were set from a simulation of the kit's diode models, and a second reviewer worked the changes through the plan. These rows cover the core cells.
 
 .. list-table::
    :header-rows: 1
@@ -245,6 +245,11 @@ Once the bank routed, the core cells' rows were set from a simulation of the kit
      - major
      - Rows of 0.5 to 1.0 V at tt and ss (0.5 to 1.15 V at ff) at 1 mA, and 1 nA of leakage at either rail, in the locked limits. The upper bound fails a missing junction, because 1 mA then breaks the other junction down near its 11.7 or 12.7 V. The lower bound fails DIODE shorted to a rail, whose drop is then near 0 V or negative. In this row a reversed or wrongly tied junction can only be drawn as a short: p+ in the pwell is a tap to VNB and n+ in the nwell a tie to VPB. The leakage row bounds a gross short only, because the pair leaks 0.027 nA at ss.
      - signoff's spec check runs ``benches/esd.sp`` at tt and ss. Its faults check plants ``esd_missing_up`` (caught by esd_clamp_up) and ``esd_missing_down`` (caught by esd_clamp_down). A DIODE shorted to VGND in the layout (``esd_short_vgnd``) never reaches the bench, because signoff's extraction refuses a cell whose ports are shorted, and lvs fails it. ``tests/test_esd.py`` runs the bench's deck on ideal cells (the diode equation, the larger leakage in both orders, a missing junction's breakdown, a 1 ohm short), and sets a DC sweep of DIODE's voltage on the extracted netlist (``fo16/bench/esd.py``) beside signoff's figures at tt, within 2 mV.
+   * - V1
+     - fo16_buf_16's goal of 23.773 um2 was a 19-site hd area, not buf_16's. The kit's buf_16 is 10.12 x 2.72 um, 27.526 um2, exactly eleven fo16 sites. Nine sites hold eight gates, which would leave one first-stage finger driving seven.
+     - major
+     - The goal is 27.527 um2, eleven sites. They hold ten gates at the 0.43 um pitch: two first-stage fingers and eight second-stage fingers of 2.00 um p and 1.30 um n, the kit's 4.0 and 2.6 um in the first stage and 16.0 and 10.4 um in the second.
+     - signoff's goals check on every run: fo16_buf_16 is 27.5264 um2.
    * - V3
      - The bank's instance comparison accepted only fo16_tap_1 as an added instance, so the fo16_fill_4 and fo16_fill_1 fillers would fail ``make block``.
      - major

@@ -44,5 +44,5 @@ def test_committed_table():
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
     lines = compare.rows(compare.cells_of(ROOT / "lib" / "fo16__tt_025C_1v80.lib"), compare.cells_of(kit))
     names = [line.split(" | ")[0].lstrip("| ") for line in lines if line.startswith("| fo16") or line.startswith("| sky130")]
-    assert names == ["fo16_inv_4", "sky130_fd_sc_hd__inv_4", "fo16_buf_8", "sky130_fd_sc_hd__buf_8",
+    assert names == ["fo16_inv_4", "sky130_fd_sc_hd__inv_4", "fo16_buf_8", "sky130_fd_sc_hd__buf_8", "fo16_buf_16", "sky130_fd_sc_hd__buf_16",
                      "fo16_ebufn_8 (A to Z)", "sky130_fd_sc_hd__ebufn_8 (A to Z)", "fo16_schmitt_2"]

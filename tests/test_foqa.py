@@ -26,7 +26,7 @@ def library(tmp_path):
 def test_clean_library_passes(capsys, library, tmp_path, check):
     code, printed = foqa(capsys, check, "--lib", str(library), "-o", str(tmp_path / "report.json"))
     assert code == 0, printed
-    assert f"{check}: pass, 0 findings in 9 cells" in printed
+    assert f"{check}: pass, 0 findings in 10 cells" in printed
     report = json.loads((tmp_path / "report.json").read_text())
     assert report["exit"] == 0 and report["not_run"] == []
     assert [entry["status"] for entry in report["checks"]] == ["pass"]
@@ -89,7 +89,7 @@ def test_kit_that_does_not_exist(capsys, library, tmp_path):
 def test_cell_the_library_does_not_hold(capsys, library):
     code, printed = foqa(capsys, "lefgds", "--lib", str(library), "fo16_tbuf_8")
     assert code == 2
-    assert ("the library fo16 holds no cell fo16_tbuf_8; its cells are fo16_buf_8 fo16_ebufn_8 fo16_esddiode_2 fo16_fill_1 "
+    assert ("the library fo16 holds no cell fo16_tbuf_8; its cells are fo16_buf_16 fo16_buf_8 fo16_ebufn_8 fo16_esddiode_2 fo16_fill_1 "
             "fo16_fill_4 fo16_inv_4 fo16_schmitt_2 fo16_tap_1 fo16_tie_1") in printed
 
 
@@ -202,7 +202,7 @@ def test_baseline_accepts_its_findings(capsys, library, tmp_path):
     path = baseline(tmp_path, library, capsys, "the tie is drawn one grid step wide on purpose")
     code, printed = foqa(capsys, "grid", "--lib", str(library), "--baseline", str(path), "-o", str(tmp_path / "now.json"))
     assert code == 0, printed
-    assert "grid: pass, 0 findings in 9 cells, 1 accepted by the baseline" in printed
+    assert "grid: pass, 0 findings in 10 cells, 1 accepted by the baseline" in printed
     now = json.loads((tmp_path / "now.json").read_text())
     assert now["checks"][0]["findings"][0]["accepted"] == "the tie is drawn one grid step wide on purpose"
 

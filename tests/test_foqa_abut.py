@@ -242,7 +242,7 @@ def test_clean_run_and_its_notes(capsys, library, tmp_path, monkeypatch):
     code, printed = foqa(capsys, "abut", "--lib", str(library), "--pairs", "sample", "--seed", "2", "--count", "20", "--folder",
                          str(tmp_path / "run"), "-j", "2")
     assert code == 0, printed
-    assert ("note: fo16_tap_1 at (0, 0): a sample of 20 (11.70%) of the 171 junctions of the 9 row cells, seed 2, holding 9 of the 9 "
+    assert ("note: fo16_tap_1 at (0, 0): a sample of 20 (9.52%) of the 210 junctions of the 10 row cells, seed 2, holding 10 of the 10 "
             "row cells") in printed
     assert sorted(calls) == [("klayout", "foqa_abut_0001"), ("klayout", "foqa_abut_cells"),
                              ("magic", "foqa_abut_0001"), ("magic", "foqa_abut_cells")]
@@ -250,14 +250,14 @@ def test_clean_run_and_its_notes(capsys, library, tmp_path, monkeypatch):
 
 def test_progress_per_batch(capsys, library, tmp_path, monkeypatch):
     fake_decks(monkeypatch, lambda deck, top, placed: [])
-    assert cli.main(["abut", "--lib", str(library), "--batch", "90", "--folder", str(tmp_path / "run")]) == 0
+    assert cli.main(["abut", "--lib", str(library), "--batch", "110", "--folder", str(tmp_path / "run")]) == 0
     progress = capsys.readouterr().err
     lines = progress.splitlines()
     assert [line.split(";")[1] for line in lines] == [f" {done} of 3 batches done" for done in (1, 2, 3)]
     assert sorted(line.split(";")[0] for line in lines) == [
-        "abut: foqa_abut_0001 (90 junctions): magic 0 markers in 0 s, klayout 0 markers in 0 s",
-        "abut: foqa_abut_0002 (81 junctions): magic 0 markers in 0 s, klayout 0 markers in 0 s",
-        "abut: foqa_abut_cells (9 cells): magic 0 markers in 0 s, klayout 0 markers in 0 s"]
+        "abut: foqa_abut_0001 (110 junctions): magic 0 markers in 0 s, klayout 0 markers in 0 s",
+        "abut: foqa_abut_0002 (100 junctions): magic 0 markers in 0 s, klayout 0 markers in 0 s",
+        "abut: foqa_abut_cells (10 cells): magic 0 markers in 0 s, klayout 0 markers in 0 s"]
 
 
 # Resuming
@@ -347,7 +347,7 @@ def test_batch_gds_missing_an_instance(capsys, library, tmp_path, monkeypatch):
     monkeypatch.setattr(abut, "layout_of", dropped)
     fake_decks(monkeypatch, lambda deck, top, placed: [])
     code, printed = foqa(capsys, "abut", "--lib", str(library), "--folder", str(tmp_path / "run"))
-    assert code == 2 and "foqa_abut_cells.gds reads back with 110 instances in" in printed and "not the 111 instances in" in printed
+    assert code == 2 and "foqa_abut_cells.gds reads back with 122 instances in" in printed and "not the 123 instances in" in printed
 
 
 def test_a_deck_error_stops_the_run(capsys, library, tmp_path, monkeypatch):
@@ -365,8 +365,8 @@ def test_a_deck_error_stops_the_run(capsys, library, tmp_path, monkeypatch):
 def test_clean_library_passes(capsys, library, tmp_path):
     code, printed = foqa(capsys, "abut", "--lib", str(library), "--pairs", "all", "-j", "2", "--folder", str(tmp_path / "run"))
     assert code == 0, printed
-    assert "abut: pass, 0 findings in 9 cells, 1 notes" in printed
-    assert "note: fo16_tap_1 at (0, 0): all the 171 junctions of the 9 row cells, in 1 batch of rows between fo16_tap_1 cells" in printed
+    assert "abut: pass, 0 findings in 10 cells, 1 notes" in printed
+    assert "note: fo16_tap_1 at (0, 0): all the 210 junctions of the 10 row cells, in 1 batch of rows between fo16_tap_1 cells" in printed
 
 
 def draw_met2(folder, cell, right):

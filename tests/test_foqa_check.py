@@ -22,9 +22,9 @@ def test_every_check_in_one_report(capsys, library, tmp_path):
     assert code == 0, printed
     report = json.loads((tmp_path / "report.json").read_text())
     assert [check["name"] for check in report["checks"]] == ORDER
-    assert all(check["status"] == "pass" and len(check["cells"]) == 9 for check in report["checks"])
-    # abut takes its sample unless --pairs all; 1,600 covers all 171 of fo16's junctions
-    assert any("171" in finding["message"] for finding in report["checks"][-1]["findings"] if finding["kind"] == "note")
+    assert all(check["status"] == "pass" and len(check["cells"]) == 10 for check in report["checks"])
+    # abut takes its sample unless --pairs all; 1,600 covers all 210 of fo16's junctions
+    assert any("210" in finding["message"] for finding in report["checks"][-1]["findings"] if finding["kind"] == "note")
 
 
 def test_worst_exit_code_and_the_check_that_could_not_run(capsys, library, tmp_path):

@@ -27,7 +27,7 @@ def findings(path):
 def test_clean_library_passes(capsys, library):
     code, printed = foqa(capsys, "pins", "--lib", str(library))
     assert code == 0, printed
-    assert "pins: pass, 0 findings in 9 cells, 6 notes" in printed
+    assert "pins: pass, 0 findings in 10 cells, 7 notes" in printed
 
 
 # Worst pin: the first by name in fo16_inv_4, the second in fo16_tie_1

@@ -59,9 +59,9 @@ def widen(folder):
 def test_clean_library_passes(capsys, library, tmp_path):
     code, printed = foqa(capsys, "wells", "--lib", str(library), "-o", str(tmp_path / "report.json"))
     assert code == 0, printed
-    assert "wells: pass, 0 findings in 9 cells, 2 notes" in printed
+    assert "wells: pass, 0 findings in 10 cells, 2 notes" in printed
     assert ("note: fo16_tap_1 tap at (0.23, 0.88): LU.2 judged with fo16_tap_1 every 28 um along a row (--tap-pitch): n diffusion "
-            "of the judged row cells lies at most 13.905 um from the nearest p tap (fo16_buf_8), against the reach of 15 um") in printed
+            "of the judged row cells lies at most 13.905 um from the nearest p tap (fo16_buf_16), against the reach of 15 um") in printed
     report = json.loads((tmp_path / "report.json").read_text())
     assert report["exit"] == 0 and [entry["kind"] for entry in report["checks"][0]["findings"]] == ["note", "note"]
 

@@ -49,7 +49,7 @@ def licons_per_column(cell, row):
     return found
 
 
-@pytest.mark.parametrize("name", ["fo16_buf_8", "fo16_ebufn_8", "fo16_inv_4", "fo16_schmitt_2", "fo16_tie_1"])
+@pytest.mark.parametrize("name", ["fo16_buf_8", "fo16_buf_16", "fo16_ebufn_8", "fo16_inv_4", "fo16_schmitt_2", "fo16_tie_1"])
 def test_every_diffusion_contact_has_two_cuts(tmp_path, name):
     code, out = draw(tmp_path, name)
     assert code == 0
@@ -68,7 +68,7 @@ def test_widths_are_whole_sites(tmp_path):
         (left, bottom), (right, top) = boundary[0].bounding_box()
         widths[cell.name] = round(right - left, 3)
         assert round((right - left) / 0.46, 6).is_integer() and round(top - bottom, 3) == 5.44
-    assert widths == {"fo16_buf_8": 2.76, "fo16_ebufn_8": 4.6, "fo16_esddiode_2": 1.84, "fo16_fill_1": 0.46, "fo16_fill_4": 1.84,
+    assert widths == {"fo16_buf_8": 2.76, "fo16_buf_16": 5.06, "fo16_ebufn_8": 4.6, "fo16_esddiode_2": 1.84, "fo16_fill_1": 0.46, "fo16_fill_4": 1.84,
                       "fo16_inv_4": 1.38, "fo16_schmitt_2": 5.52, "fo16_tap_1": 0.46, "fo16_tie_1": 1.38}
 
 

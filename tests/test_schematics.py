@@ -12,6 +12,7 @@ HDL21_PYTHON = ROOT / ".venv" / "hdl21" / "bin" / "python"
 PORTS = {
     "fo16_inv_4": "A VGND VNB VPB VPWR Y",
     "fo16_buf_8": "A VGND VNB VPB VPWR X",
+    "fo16_buf_16": "A VGND VNB VPB VPWR X",
     "fo16_ebufn_8": "A TE_B VGND VNB VPB VPWR Z",
     "fo16_schmitt_2": "A VGND VNB VPB VPWR X",
     "fo16_tie_1": "HI LO VGND VNB VPB VPWR",

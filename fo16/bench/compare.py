@@ -14,6 +14,7 @@ SLEW = 0.1  # ns
 POINTS = {
     "fo16_inv_4": ("A", "Y", 0.020, "sky130_fd_sc_hd__inv_4"),
     "fo16_buf_8": ("A", "X", 0.040, "sky130_fd_sc_hd__buf_8"),
+    "fo16_buf_16": ("A", "X", 0.080, "sky130_fd_sc_hd__buf_16"),
     "fo16_ebufn_8": ("A", "Z", 0.040, "sky130_fd_sc_hd__ebufn_8"),
     "fo16_schmitt_2": ("A", "X", 0.010, None),
 }

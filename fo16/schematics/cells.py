@@ -107,6 +107,20 @@ CELLS = (
             *fingers("PX", PFET, 4, "X", "mid", "VPWR", "VPB", 1.95),
         ),
     ),
+    # Two fingers into mid, eight fingers out
+    cell(
+        "fo16_buf_16",
+        "A VGND VNB VPB VPWR X",
+        inputs="A",
+        outputs="X",
+        functions={"X": "A"},
+        devices=(
+            *fingers("NM", NFET, 2, "mid", "A", "VGND", "VNB", 1.30),
+            *fingers("PM", PFET, 2, "mid", "A", "VPWR", "VPB", 2.00),
+            *fingers("NX", NFET, 8, "X", "mid", "VGND", "VNB", 1.30),
+            *fingers("PX", PFET, 8, "X", "mid", "VPWR", "VPB", 2.00),
+        ),
+    ),
     # A NAND drives the output pfet and a NOR the output nfet, so neither output device is stacked
     cell(
         "fo16_ebufn_8",

@@ -15,3 +15,5 @@
 .ENDS
 .SUBCKT fo16_fill_4 VGND VNB VPB VPWR
 .ENDS
+.SUBCKT fo16_buf_16 A VGND VNB VPB VPWR X
+.ENDS

@@ -47,6 +47,7 @@ The schematics in `fo16/schematics/cells.py` are turned into Hdl21 modules on th
 |---|---|---|---|---|
 | fo16_inv_4 | Y = !A | 1.38 | 7.5072 | sky130_fd_sc_hd__inv_4 |
 | fo16_buf_8 | X = A | 2.76 | 15.0144 | sky130_fd_sc_hd__buf_8 |
+| fo16_buf_16 | X = A | 5.06 | 27.5264 | sky130_fd_sc_hd__buf_16 |
 | fo16_ebufn_8 | Z = A while TE_B is low, else high impedance | 4.60 | 25.024 | sky130_fd_sc_hd__ebufn_8 |
 | fo16_schmitt_2 | X = A, with hysteresis | 5.52 | 30.0288 | none in the kit's hd library |
 | fo16_tie_1 | HI = 1, LO = 0 | 1.38 | 7.5072 | sky130_fd_sc_hd__conb_1 |
@@ -55,7 +56,7 @@ The schematics in `fo16/schematics/cells.py` are turned into Hdl21 modules on th
 | fo16_fill_1 | rails, wells and implants | 0.46 | 2.5024 | sky130_fd_sc_hd__fill_1 |
 | fo16_fill_4 | rails, wells and implants | 1.84 | 10.0096 | sky130_fd_sc_hd__fill_4 |
 
-The areas are the lvs figures of `signoff run signoff/fo16.toml` in CI, and signoff holds the three drivers to the kit's areas as goals (fo16_inv_4 to three sites, because the kit's inv_4 widths need two gates in this row). fo16_inv_4 has two fingers on each side, 1.30 um n and 2.00 um p, so its total widths equal the kit's inv_4. fo16_buf_8 has one finger of 1.28 um n and 1.95 um p in its first stage and four in its second, 5.12 and 7.80 um against the kit's 5.2 and 8.0. The fingers are a little short of the kit's so that li1 can pass between the diffusions on tracks 5 and 8, around the input's landing points. The first stage reaches the second stage's gate bar over met1, because the output straps cross the gap in between. fo16_tie_1 is a cross-coupled pair: HI drives the nfet's gate and LO the pfet's, so no gate is tied to a rail. fo16_tap_1, fo16_fill_1 and fo16_fill_4 have no logic and are judged by the rails bench (`benches/rails.sp`), which gives each cell a supply of its own and holds its current to 1 nA at each corner. Magic extracts no well junction in these cells, so the bench sees a rail short or a stray device but nothing of the wells' own leakage. The fills hold the rails with li1 beneath, the nwell and both implants at the library's common heights, and the markers, so a gap filled between any two cells keeps the wells and implants running. With no diffusion, a fill marks its pwell with a 0.17 um square of the pwell pin layer (122/16) under its VNB label, because Magic makes pwell only around diffusion and taps.
+The areas are the lvs figures of `signoff run signoff/fo16.toml` in CI, and signoff holds the four drivers to the kit's areas as goals (fo16_inv_4 to three sites, because the kit's inv_4 widths need two gates in this row). fo16_inv_4 has two fingers on each side, 1.30 um n and 2.00 um p, so its total widths equal the kit's inv_4. fo16_buf_8 has one finger of 1.28 um n and 1.95 um p in its first stage and four in its second, 5.12 and 7.80 um against the kit's 5.2 and 8.0. The fingers are a little short of the kit's so that li1 can pass between the diffusions on tracks 5 and 8, around the input's landing points. The first stage reaches the second stage's gate bar over met1, because the output straps cross the gap in between. fo16_buf_16 takes the kit's buf_16 area, eleven sites, with ten gates of 2.00 um p and 1.30 um n in one diffusion run: two first-stage fingers either side of their shared drain, and eight second-stage fingers, for the kit's 4.0 and 2.6 um and 16.0 and 10.4 um. The second stage's gates stand on one poly bar across the gap, fed at four pads, and mid reaches the pads on met1 along the gap track from the first stage's drain. The four output straps are joined in li1 on track 7, between the pads and the p contacts. fo16_tie_1 is a cross-coupled pair: HI drives the nfet's gate and LO the pfet's, so no gate is tied to a rail. fo16_tap_1, fo16_fill_1 and fo16_fill_4 have no logic and are judged by the rails bench (`benches/rails.sp`), which gives each cell a supply of its own and holds its current to 1 nA at each corner. Magic extracts no well junction in these cells, so the bench sees a rail short or a stray device but nothing of the wells' own leakage. The fills hold the rails with li1 beneath, the nwell and both implants at the library's common heights, and the markers, so a gap filled between any two cells keeps the wells and implants running. With no diffusion, a fill marks its pwell with a 0.17 um square of the pwell pin layer (122/16) under its VNB label, because Magic makes pwell only around diffusion and taps.
 
 fo16_ebufn_8 is not a stacked tri-state driver like the kit's ebufn_8. A NAND of A and TE drives the output pfet and a NOR of A and TE_B the output nfet, so each output device stands alone: 4.0 um of pfet and 2.2 um of nfet, which drive about as hard as the kit's two stacks of 8 and 5.2 um. It has three diffusion runs, each with its own finger widths: the output stage (2.00 um p, 1.10 um n), the NAND (1.00 and 0.75 um) and the NOR with the enable inverter (2.00 and 0.65 um). Two tight breaks between them fit the cell in ten sites, 5% under the kit's area. The output's n fingers stay at 1.10 um, so that the NOR's output can be carried over them on poly to its contact beside the output strap. The A gates of the NAND and the NOR face each other across a break, so one pair of poly contacts in the break feeds both.
 
@@ -67,10 +68,14 @@ The table below is printed by `python -m fo16.bench.compare`, which reads the co
 | sky130_fd_sc_hd__inv_4 | 20 | 96.4 | 56.6 | 17.0 | 9.00 |
 | fo16_buf_8 | 40 | 142.6 | 169.8 | 107.9 | 5.04 |
 | sky130_fd_sc_hd__buf_8 | 40 | 139.9 | 163.0 | 107.8 | 7.01 |
+| fo16_buf_16 | 80 | 138.7 | 164.9 | 208.9 | 9.54 |
+| sky130_fd_sc_hd__buf_16 | 80 | 161.6 | 181.2 | 219.9 | 13.64 |
 | fo16_ebufn_8 (A to Z) | 40 | 171.5 | 155.2 | 68.1 | 7.10 |
 | sky130_fd_sc_hd__ebufn_8 (A to Z) | 40 | 215.8 | 206.1 | 70.4 | 4.47 |
 
-fo16's pfets are regular-Vt and the kit's high-Vt, which makes fo16's rising edges faster and its leakage higher. fo16_buf_8 is 2 and 4% slower than the kit's buf_8. Its first stage is one finger against the kit's three, and a second finger would need a seventh site.
+fo16's pfets are regular-Vt and the kit's high-Vt, which makes fo16's rising edges faster and its leakage higher. fo16_buf_8 is 2 and 4% slower than the kit's buf_8. Its first stage is one finger against the kit's three, and a second finger would need a seventh site. fo16_buf_16 is 14 and 9% faster than the kit's buf_16 in the same area, with 5% less energy and 30% less input capacitance.
+
+fo16_buf_16's output is labelled at the middle of the li1 that joins its four output straps, as fo16_buf_8's is between its two, so the extracted port sits where the straps' currents meet. A router lands on the left strap (x = 1.61 um). With the label there, on a copy extracted and characterised at tt the same way, the delays at 80 fF were 1.8 ps longer rising and 2.3 ps longer falling.
 
 fo16_esddiode_2 puts a rail diode on a pad-side net: a p+ junction in the nwell from DIODE to VPB (`sky130_fd_pr__diode_pd2nw_05v5`) and an n+ junction in the pwell from VNB to DIODE (`sky130_fd_pr__diode_pw2nd_05v5`). Each junction is 1.57 by 1.275 um (2.00 um2, 5.69 um of perimeter) under areaid.diode (81/23), without which Magic makes no diode, with twelve licons under one li1 plate that joins both junctions as the DIODE pin. The cell has no taps of its own, like every fo16 cell but the tap. The diode bench (`benches/esd.sp`) forces 1 mA into DIODE and then draws it out, and holds DIODE at each rail for the leakage. In the spec table of `signoff run signoff/fo16.toml`, DIODE clamps 0.941 V above VPWR and 0.865 V below VGND at tt, and 0.767 and 0.757 V at ss, and leaks 0.0018 nA at tt and 0.027 nA at ss. A DC sweep of DIODE's voltage (`python -m fo16.bench.esd`) is the second method, and agrees to the millivolt. The Liberty gives DIODE's capacitance (charge over swing, 4.5 fF at tt) and its leakage in each state, and its Verilog model has no logic. The LEF's ANTENNADIFFAREA and ANTENNAGATEAREA are those that Magic writes, 4.0035 and 2.00175 um2.
 
@@ -78,7 +83,7 @@ fo16_schmitt_2 is the receiver: a six-transistor Schmitt trigger and an output i
 
 Every signal pin gives a router two or more landing points on the routing tracks, with room to leave the cell on met1, as "Stick diagrams" sets out. `python -m fo16.layout.access build/fo16/gds/CELL.gds` lists them, and with `--mcons` it also counts the mcons on each li1 to met1 connection against the most that fit.
 
-The eight-lane bank in `block/` places and routes every cell of the library with OpenROAD (`make block`, described in "The bank"): the central cells, an fo16_esddiode_2 on each of its sixteen pad-side ports, and the fills in every gap. signoff's routed check judges it. `make` installs foqa into the tools venv, so `foqa check --lib build/fo16` runs every check after the set-up, and `foqa lefgds`, `grid`, `wells`, `pins`, `contacts` or `abut` runs one ("foqa" describes them). `make test` runs `foqa check` on fo16 after the build and fails unless it finds nothing. fo16_buf_16 is not built yet, and `signoff/pending` lists it.
+The eight-lane bank in `block/` places and routes every cell of the library with OpenROAD (`make block`, described in "The bank"): the central cells, fo16_buf_16 on the shared output enable, an fo16_esddiode_2 on each of its sixteen pad-side ports, and the fills in every gap. signoff's routed check judges it. `make` installs foqa into the tools venv, so `foqa check --lib build/fo16` runs every check after the set-up, and `foqa lefgds`, `grid`, `wells`, `pins`, `contacts` or `abut` runs one ("foqa" describes them). `make test` runs `foqa check` on fo16 after the build and fails unless it finds nothing. The parts of the specification not built yet are listed in `signoff/pending`.
 
 ## Documents
 

@@ -48,8 +48,11 @@ Extraction with capacitance alone left out the resistance of the gate fingers, t
 | fo16_buf_8 | 40 | 124.9, 150.0 | 142.2, 169.0 | 13.8%, 12.7% | 128.1, 154.2 | 142.6, 169.8 | 11.3%, 10.1% |
 | fo16_ebufn_8 | 40 | 144.7, 145.9 | 167.2, 160.6 | 15.6%, 10.1% | 154.3, 144.1 | 171.5, 155.2 | 11.1%, 7.7% |
 | fo16_schmitt_2 | 10 | 169.5, 223.0 | 187.1, 243.8 | 10.4%, 9.3% | 170.6, 224.4 | 188.6, 245.3 | 10.6%, 9.3% |
+| fo16_buf_16 | 80 | | | | 122.7, 146.6 | 138.7, 164.9 | 13.0%, 12.5% |
 
 fo16_inv_4 has no long wire, so its gain is the floor that the other drivers are held to. Most of that floor is in the supply straps and the gate fingers. Setting every resistor of fo16_inv_4's rail nets to 0.01 ohm in its rc netlist took 5.3 ps off the rising delay, and doing the same to its signal nets took 3.2 ps. fo16_ebufn_8 still gained 12.1% on its rising edge after its output strap and gate contacts had been widened, and the same change to its rail nets took 12.0 ps off: its output pfets carry twice fo16_inv_4's load through supply straps of the same size. Widening the supply straps where the cell had room, across the break beside the output stage in fo16_ebufn_8 and at the ends of fo16_buf_8, brought both to the floor or under it. fo16_buf_8's gate bar is a 0.72 um poly bar fed at two contacts from met1 taken off the first stage's drain straps.
+
+fo16_buf_16 was drawn later and has no "before". It stays above fo16_inv_4's floor, by 1.6 points rising and 0.8 falling, and `signoff/pending` lists the gap. In transients at tt, 0.1 ns and 80 fF on its rc netlist, setting the resistors of one net to 1 mohm took these off the rising and falling delays of 140.0 and 166.9 ps: VPWR 4.7 and 7.7 ps, VGND 4.2 and 3.4, mid 3.2 and 3.0, A 2.3 and 2.8, and X 1.7 and 1.7. The same runs on drafts of the layout showed what helped. Taking mid onto met1 down the first stage's drain strap, with eleven mcons, brought mid's share from 4.8 and 5.0 ps to 3.2 and 2.9. Moving the output's label from the left strap's lower end to the middle of the li1 that joins the four output straps, as fo16_buf_8's is labelled, brought X's from 5.3 and 3.8 ps to 1.8 and 1.6. Widening the supply straps from 0.23 to 0.35 um wherever the output straps leave room moved nothing by more than 0.4 ps. A has a single poly contact where fo16_inv_4 has two, because the first stage's drain strap and the second stage's gates take the other places on the gap track.
 
 ## Diodes
 

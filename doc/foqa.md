@@ -72,7 +72,7 @@ The library's relaxed values come from `--relaxed FILE`, or from `rules.toml` in
 
 Magic judges one cell at a time, and nothing in the usual flow builds the neighbours that a placer creates. `foqa abut --lib DIR --pairs all` builds them for any library and runs both of the kit's decks on the result: Magic's full DRC (`drc(full)`) and the kit's KLayout deck (`libs.tech/klayout/drc/sky130A_mr.drc`, one thread, front and back end).
 
-For N row cells there are N(2N+1) distinct left-right junctions over the flips R0 and MY, 171 for fo16's nine cells. A row holds pairs between taps (`tap A B tap C D tap ...`), so every diffusion lies within its own cell's width of a tap, and ends after the first junction past 200 um. The tested rows are stacked in alternating flips, each the neighbour of the next, with one mirrored row added below the first and one above the last, so that every cell meets a mirrored neighbour at its VPWR edge and at its VGND edge. Before the junctions, one batch places each cell over its own mirror between taps, because a cell whose n diffusion sits too near its VGND edge fails only against itself flipped (case S3 of the review). The tap cell is the library's one CLASS CORE WELLTAP cell, or `--tap`.
+For N row cells there are N(2N+1) distinct left-right junctions over the flips R0 and MY, 210 for fo16's ten cells. A row holds pairs between taps (`tap A B tap C D tap ...`), so every diffusion lies within its own cell's width of a tap, and ends after the first junction past 200 um. The tested rows are stacked in alternating flips, each the neighbour of the next, with one mirrored row added below the first and one above the last, so that every cell meets a mirrored neighbour at its VPWR edge and at its VGND edge. Before the junctions, one batch places each cell over its own mirror between taps, because a cell whose n diffusion sits too near its VGND edge fails only against itself flipped (case S3 of the review). The tap cell is the library's one CLASS CORE WELLTAP cell, or `--tap`.
 
 The junctions are cut into batches of at most 1,600 (`--batch`), each written as its own GDS, read back and checked for its instance count and bounding box, and run in each deck as one process, side by side with `-j N`. Each tool log must end with the closing line that foqa's script prints last, and each run has a time-out (`--timeout`, seconds a batch). A miss of any of these stops the run with exit 2. `--folder` keeps the batches and tool logs, and `--resume FOLDER` skips the batches already done.
 
