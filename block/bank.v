@@ -13,7 +13,7 @@ module fo16_bank (
     wire       oe_n_fanout;
 
     // shared enable and identification
-    fo16_buf_8 oe_buf (.A(oe_n), .X(oe_n_fanout));
+    fo16_buf_16 oe_buf (.A(oe_n), .X(oe_n_fanout));
     fo16_tie_1 id_tie (.HI(id_hi), .LO(id_lo));
 
     // lane 0

@@ -135,20 +135,31 @@ INSTANCE TAP_1 fo16_tap_1 0.46 5.44 20.0 10.88
 INSTANCE FILLER_0 fo16_fill_1 0.46 5.44 5.06 5.44
 INSTANCE FILLER_1 fo16_fill_4 1.84 5.44 7.82 5.44
 INSTANCE FILLER_2 fo16_fill_4 1.84 5.44 9.66 5.44
+INSTANCE oe_buf fo16_buf_16 5.06 5.44 12.0 10.88
 FROM a
 Startpoint: a (input port clocked by io)
 Endpoint: y (output port clocked by io)
             0.1234   data arrival time
+FROM oe_n
+Startpoint: oe_n (input port clocked by io)
+Endpoint: z[0] (output port clocked by io)
+            0.4730   data arrival time
 FROM b[1]
 Startpoint: b[1] (input port clocked by io)
 Endpoint: x (output port clocked by io)
             0.2000   data arrival time
+EARLIER
+Startpoint: oe_n (input port clocked by io)
+Endpoint: z[3] (output port clocked by io)
+            0.5070   data arrival time
 """
+WITHOUT_B1 = PRINTED.replace(PRINTED[PRINTED.index("FROM b[1]"):PRINTED.index("EARLIER")], "")
 
 
 def test_report_reads_and_writes():
     figures = {"tt": report.read(PRINTED, "tt"), "ss": report.read(PRINTED.replace("0.1234", "0.1500"), "ss")}
-    assert figures["tt"]["paths"] == {"a": ("y", 0.1234), "b[1]": ("x", 0.2)}
+    assert figures["tt"]["paths"] == {"a": ("y", 0.1234), "b[1]": ("x", 0.2), "oe_n": ("z[0]", 0.473)}
+    assert figures["tt"]["earlier"] == ("z[3]", 0.507)
     text = report.text(figures, 593, (0, 1), {"u1": "fo16_inv_4", "u2": "fo16_buf_8"})
     # 22.5216 um2 of netlist cells in 36.8 by 10.88 um. The fills are no taps, so the longest stretch with no tap
     # is from x = 5.06 to 30.0.
@@ -157,6 +168,8 @@ def test_report_reads_and_writes():
     assert "| taps | 4 fo16_tap_1, at most 24.94 um apart along a row |" in text and "| fills | 2 fo16_fill_4, 1 fo16_fill_1 |" in text
     assert "| antenna violations | 0 nets, 1 pins |" in text
     assert "| a | y | 0.123 | 0.150 |" in text
+    assert "oe_buf, which drives the shared enable, is fo16_buf_16." in text
+    assert "| fo16_buf_16 | z[0] | 0.473 | 0.473 |" in text and "| fo16_buf_8 | z[3] | 0.507 | 0.507 |" in text
 
 
 @pytest.mark.parametrize("old, new, words", [
@@ -165,6 +178,8 @@ def test_report_reads_and_writes():
     ("INSTANCE u2 fo16_buf_8 2.76 5.44 6.44 10.88", "INSTANCE u2 fo16_buf_8 2.76 5.44 6.44", "cannot read 'INSTANCE u2"),
     ("INSTANCE u2 fo16_buf_8 2.76 5.44 6.44 10.88", "INSTANCE u2 fo16_buf_8 2.76 5.44 6.44 l0.88", "cannot read 'INSTANCE u2"),
     ("            0.2000   data arrival time\n", "", "no path from b[1]"),
+    ("EARLIER\n", "", "no path from oe_n with fo16_buf_8 as oe_buf"),
+    ("            0.5070   data arrival time\n", "", "no path from oe_n with fo16_buf_8 as oe_buf"),
 ])
 def test_report_refuses_missing_or_garbled_lines(old, new, words):
     with pytest.raises(report.ReportError, match=words.replace("[", r"\[")):
@@ -172,7 +187,7 @@ def test_report_refuses_missing_or_garbled_lines(old, new, words):
 
 
 def test_report_needs_every_path_at_both_corners():
-    figures = {"tt": report.read(PRINTED, "tt"), "ss": report.read(PRINTED.split("FROM b[1]")[0], "ss")}
+    figures = {"tt": report.read(PRINTED, "tt"), "ss": report.read(WITHOUT_B1, "ss")}
     with pytest.raises(report.ReportError, match=r"no ss path from b\[1\]"):
         report.text(figures, 593, (0, 1), {"u1": "fo16_inv_4"})
 

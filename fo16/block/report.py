@@ -32,7 +32,16 @@ foreach port [get_ports -filter "direction == input"] {
     puts "FROM [get_full_name $port]"
     report_checks -from $port -path_delay max -digits 4
 }
+
+# the enable path again, with the earlier driver in the same place on the same route
+puts "EARLIER"
+unset_dont_touch $::env(FO16_DRIVER)
+replace_cell $::env(FO16_DRIVER) $::env(FO16_EARLIER)
+report_checks -from $::env(FO16_ENABLE) -path_delay max -digits 4
 """
+
+# The shared enable's port and driver, and the driver it had before fo16_buf_16
+ENABLE, DRIVER, EARLIER = "oe_n", "oe_buf", "fo16_buf_8"
 
 
 class ReportError(Exception):
@@ -65,17 +74,24 @@ def read(printed, what):
         found["instances"][words[1]] = (words[2], *numbers(line, 4, what))
     if not found["instances"]:
         raise ReportError(f"{what}: no instance")
-    sections = re.split(r"^FROM ", printed, flags=re.M)[1:]
+    timed, earlier = (re.split(r"^EARLIER$", printed, flags=re.M) + [""])[:2]
+    sections = re.split(r"^FROM ", timed, flags=re.M)[1:]
     if not sections:
         raise ReportError(f"{what}: no input port was timed")
     for section in sections:
         port = section.split("\n", 1)[0].strip()
-        end = re.search(r"^Endpoint: (\S+)", section, re.M)
-        arrival = re.search(r"^\s*(-?\d+\.\d+)\s+data arrival time", section, re.M)
-        if not end or not arrival:
-            raise ReportError(f"{what}: no path from {port}")
-        found["paths"][port] = (end[1], float(arrival[1]))
+        found["paths"][port] = worst(section, f"{what}: no path from {port}")
+    found["earlier"] = worst(earlier, f"{what}: no path from {ENABLE} with {EARLIER} as {DRIVER}")
     return found
+
+
+def worst(section, error):
+    """(endpoint, arrival in ns) of the one path that report_checks printed."""
+    end = re.search(r"^Endpoint: (\S+)", section, re.M)
+    arrival = re.search(r"^\s*(-?\d+\.\d+)\s+data arrival time", section, re.M)
+    if not end or not arrival:
+        raise ReportError(error)
+    return end[1], float(arrival[1])
 
 
 def log_text(log):
@@ -168,6 +184,13 @@ def text(figures, length, antennas, netlist_cells):
         if slow is None:
             raise ReportError(f"no ss path from {port}")
         lines.append(f"| {port} | {end} | {delay:.3f} | {slow[1]:.3f} |")
+    driver = tt["instances"].get(DRIVER, ("none",))[0]
+    (end, delay), (slow_end, slow) = tt["earlier"], figures["ss"]["earlier"]
+    lines += ["", f"{DRIVER}, which drives the shared enable, is {driver}. The script then puts {EARLIER} in its place, on the same "
+              "route and parasitics, and times the enable again:", "",
+              "| driver of the enable | worst path from oe_n | tt (ns) | ss (ns) |", "|---|---|---|---|",
+              f"| {driver} | {tt['paths'][ENABLE][0]} | {tt['paths'][ENABLE][1]:.3f} | {figures['ss']['paths'][ENABLE][1]:.3f} |",
+              f"| {EARLIER} | {end} | {delay:.3f} | {slow:.3f} |"]
     return "\n".join(lines + [""])
 
 
@@ -183,11 +206,12 @@ def main(argv=None):
         for key, corner in CORNERS.items():
             environment = {"FO16_ODB": str(args.block / "6_final.odb"), "FO16_LIB": str(args.lib / f"fo16__{corner}.lib"),
                            "FO16_SDC": str(ROOT / "block" / "bank.sdc"), "FO16_SPEF": str(args.block / "6_final.spef")}
+            names = {"FO16_ENABLE": ENABLE, "FO16_DRIVER": DRIVER, "FO16_EARLIER": EARLIER}
             for path in environment.values():
                 if not Path(path).is_file():
                     raise ReportError(f"no file {path}")
             try:
-                printed = openroad.run(SCRIPT, {name: str(Path(value).resolve()) for name, value in environment.items()})
+                printed = openroad.run(SCRIPT, {**{name: str(Path(value).resolve()) for name, value in environment.items()}, **names})
             except openroad.OpenroadError as error:
                 raise ReportError(f"{corner}: {error}") from None
             figures[key] = read(printed, corner)

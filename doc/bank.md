@@ -1,6 +1,6 @@
 # The bank
 
-The bank is the block that shows fo16's central cells routing in a real design. It holds eight pad lanes. Each lane has an output path, where fo16_inv_4 and fo16_buf_8 drive a fo16_ebufn_8 onto the lane's pad output, and an input path, where fo16_schmitt_2 cleans the pad's input and fo16_inv_4 drives it into the core. One fo16_buf_8 fans the shared output enable out to the eight fo16_ebufn_8 cells, and one fo16_tie_1 drives the bank's two identification outputs. Each of the sixteen pad-side ports (pad_out and pad_in) has its own fo16_esddiode_2 in its lane (out_esd_0 on pad_out[0], in_esd_0 on pad_in[0], and so on), which clamps the port to the rails. The netlist is structural Verilog (`block/bank.v`) with every instance by name, 58 in all.
+The bank is the block that shows every fo16 cell routing in a real design. It holds eight pad lanes. Each lane has an output path, where fo16_inv_4 and fo16_buf_8 drive a fo16_ebufn_8 onto the lane's pad output, and an input path, where fo16_schmitt_2 cleans the pad's input and fo16_inv_4 drives it into the core. One fo16_buf_16 fans the shared output enable out to the eight fo16_ebufn_8 cells, and one fo16_tie_1 drives the bank's two identification outputs. Each of the sixteen pad-side ports (pad_out and pad_in) has its own fo16_esddiode_2 in its lane (out_esd_0 on pad_out[0], in_esd_0 on pad_in[0], and so on), which clamps the port to the rails. The netlist is structural Verilog (`block/bank.v`) with every instance by name, 58 in all.
 
 ## Ports
 
@@ -54,4 +54,4 @@ OpenROAD's global_connect skips an instance marked dont_touch, so `block/dont_to
 
 The die is 46.00 by 54.40 um and the core 80 sites by 8 rows, both on the routing grid. The core's origin is a whole number of sites and rows from the die's, so that every cell's tracks line up with the flow's.
 
-The figures of the last run are in `reports/bank.md`, written by `make bank-report` from OpenROAD's and OpenSTA's own output. signoff's routed check judges the GDS with Magic's and KLayout's DRC and with LVS against the database's netlist.
+The figures of the last run are in `reports/bank.md`, written by `make bank-report` from OpenROAD's and OpenSTA's own output. The enable was the bank's slowest path while fo16_buf_8 drove it, so the report also times it with fo16_buf_8 put back in oe_buf's place (OpenSTA's replace_cell) on the same route and parasitics. In the run of the report, fo16_buf_16 takes the enable from 0.507 to 0.473 ns at tt and from 0.677 to 0.627 ns at ss. The last route with fo16_buf_8 on the enable gave 0.506 and 0.676 ns. signoff's routed check judges the GDS with Magic's and KLayout's DRC and with LVS against the database's netlist.
