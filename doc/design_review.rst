@@ -240,6 +240,16 @@ Once the bank routed, the core cells' rows were set from a simulation of the kit
      - Severity
      - Fix
      - Covered by
+   * - P4
+     - 49 of 92 abut findings in the hd sample named pairs that can't raise the marker (probe cells' met5 and via markers), and 26 were tapvgnd met1 area markers that the cell raises alone, filed against each neighbour in turn. A met1 square planted in fo16_inv_4 gave 27 findings under five pairs.
+     - major
+     - Each cell runs alone between taps first. Its markers are reported once against it, in a class of their own, and an array marker inside one cell that the cell raises alone is dropped. A seam or rail names its two cells only when they hold the marker, and a marker inside one cell that it does not raise alone is named in context by that cell and its neighbours.
+     - ``tests/test_foqa_abut.py``: the planted square gives one finding per deck, fo16_inv_4 alone; abut_vgnd_edge and a diffusion 0.06 um from a side are named at their junctions; a marker in context; seams nearer either side and the top and bottom rows of a batch; a marker that no pair holds. The hd counts are in "foqa", section abut.
+   * - P5
+     - On hd, abut exited 2 without ``--tap``, because hd has 11 WELLTAP cells. Lists in messages stopped at eight names without saying so, the views' differences at ten with a count but the rest nowhere, and one message was cut short.
+     - minor
+     - The tap is chosen by rule and named in the report. A cut list says how many it left out, and the report holds every entry under ``error_details`` or a check's ``details``.
+     - ``tests/test_foqa_abut.py``: the tap choice with two WELLTAP cells of different widths in both orders, and a tie broken by name. ``tests/test_foqa.py``: nine cells missing from the CDL, and eleven differences, printed in part and reported in full. ``foqa check --lib`` on hd with no ``--tap``, in ``tests/test_foqa_check.py``.
    * - D1
      - The diode rows had no values. The kit's diode models carry almost no series resistance, so the drop grows only with the logarithm of the current over the area: 0.43 to 8 um2 moves it by 55 to 80 mV at 1 mA. A clamp bound can't size the diode, but it can find one that is missing, reversed, shorted or tied to the wrong rail.
      - major

@@ -61,7 +61,7 @@ def judge(name, library, kit, cells, options, baseline):
     try:
         check.findings = CHECKS[name].check(library, kit, cells, **options)
     except InputError as error:
-        check.reason = str(error)
+        check.reason, check.details = str(error), error.details
         return check, []
     except Exception as error:  # a crash of a check is an error, never a pass
         check.reason = f"the check crashed: {error.__class__.__name__}: {error}"
@@ -100,8 +100,8 @@ def main(argv=None):
     try:
         run(args, report)
     except InputError as error:
-        report.error = str(error)
-        report.not_run = [{"check": name, "reason": "an input could not be judged from"} for name in args.checks]
+        report.error, report.error_details = str(error), error.details
+        report.not_run = [{"check": name, "reason": "the error above stopped the run before any check"} for name in args.checks]
         report.checks = []
     for line in report.lines():
         print(line)

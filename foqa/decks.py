@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.rdb as rdb
 
-from .kit import InputError
+from .kit import InputError, listed
 from .library import read_gds
 
 
@@ -176,8 +176,9 @@ def read_magic_log(lines, cells, log):
     if read != cells:
         missing, extra = sorted(cells - read), sorted(read - cells)
         raise DeckError(f"{log}: Magic read {len(read)} cells, the GDS holds {len(cells)}"
-                        + (f"; not read: {' '.join(missing[:8])}" if missing else "")
-                        + (f"; not in the GDS: {' '.join(extra[:8])}" if extra else ""))
+                        + (f"; not read: {listed(missing)}" if missing else "")
+                        + (f"; not in the GDS: {listed(extra)}" if extra else ""),
+                        [f"not read: {' '.join(missing)}", f"not in the GDS: {' '.join(extra)}"])
     if scale is None or scale <= 0:
         raise DeckError(f"{log}: Magic gave no scale for its internal units")
     # Magic's scale is a float a few ulp off 5 nm, which is snapped to a picometre before it multiplies

@@ -8,7 +8,21 @@ from pathlib import Path
 
 
 class InputError(Exception):
-    """An input that foqa can't judge from: the run stops with exit 2."""
+    """An input that foqa can't judge from: the run stops with exit 2. details holds in full what the message
+    lists only in part."""
+
+    def __init__(self, message, details=()):
+        super().__init__(message)
+        self.details = list(details)
+
+
+SHOWN_NAMES = 8
+
+
+def listed(names, most=SHOWN_NAMES):
+    """Names for a message, the first few of them, saying how many more were left out."""
+    names = list(names)
+    return " ".join(names[:most]) + (f" and {len(names) - most} more" if len(names) > most else "")
 
 
 @dataclasses.dataclass(frozen=True)

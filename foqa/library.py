@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .kit import InputError, nm
+from .kit import InputError, listed, nm
 
 PIN = "pin"  # the property under which KLayout's LEF reader names each pin shape
 ENDLIB = b"\x00\x04\x04\x00"
@@ -171,16 +171,19 @@ def compare_views(library, kit):
     the LEF does not (subcells, or the cells of another LEF), and a cell with no signal pin may lack
     Liberty; both are noted."""
     macros, gds_cells = library.macros, {cell.name: cell for cell in library.gds.each_cell()}
-    faults = []
+    faults, whole = [], []
     for view, cells in (("GDS", gds_cells), ("CDL", library.cdl)):
         missing = sorted(set(macros) - set(cells))
         if missing:
-            faults.append(f"{len(missing)} cells of the LEF are not in the {view}: {' '.join(missing[:8])}")
+            faults.append(f"{len(missing)} cells of the LEF are not in the {view}: {listed(missing)}")
+            whole.append(f"{len(missing)} cells of the LEF are not in the {view}: {' '.join(missing)}")
     for view, cells in (("CDL", library.cdl), ("Liberty", library.liberty)):
         extra = sorted(set(cells) - set(macros))
         if extra:
-            faults.append(f"{len(extra)} cells of the {view} are not in the LEF: {' '.join(extra[:8])}")
+            faults.append(f"{len(extra)} cells of the {view} are not in the LEF: {listed(extra)}")
+            whole.append(f"{len(extra)} cells of the {view} are not in the LEF: {' '.join(extra)}")
     without = []
+    first = len(faults)
     for name, macro in sorted(macros.items()):
         pins = set(macro.pins)
         if name in library.cdl and set(library.cdl[name]) != pins:
@@ -196,9 +199,10 @@ def compare_views(library, kit):
                 faults.append(f"{name} has the signal pins {' '.join(macro.signal)} and no Liberty")
             else:
                 without.append(name)
+    whole += faults[first:]
     if faults:
-        more = f"; and {len(faults) - 10} more" if len(faults) > 10 else ""
-        raise InputError("the views of the library differ: " + "; ".join(faults[:10]) + more)
+        more = f"; and {len(faults) - 10} more differences, every one in the report's error_details" if len(faults) > 10 else ""
+        raise InputError("the views of the library differ: " + "; ".join(faults[:10]) + more, whole)
     notes = []
     if without:
         notes.append(f"{len(without)} cells with no signal pin have no Liberty: {' '.join(without)}")

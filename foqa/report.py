@@ -17,6 +17,7 @@ class Finding:
     y: float
     message: str
     note: bool = False  # reported, but leaves the exit code as it is
+    group: str = ""  # a class of findings of its own within a check, such as a cell alone in abut
 
     @property
     def key(self):
@@ -25,7 +26,8 @@ class Finding:
     def as_dict(self):
         found = dataclasses.asdict(self)
         found["kind"] = "note" if found.pop("note") else "finding"
-        return found
+        group = found.pop("group")
+        return found | ({"class": group} if group else {})
 
     def line(self):
         return f"  {'note: ' if self.note else ''}{' '.join(filter(None, (self.cell, self.layer)))} at ({self.x:g}, {self.y:g}): {self.message}"
@@ -39,6 +41,7 @@ class Check:
     findings: list = dataclasses.field(default_factory=list)  # notes too
     accepted: dict = dataclasses.field(default_factory=dict)  # finding key: the baseline's reason
     reason: str = ""
+    details: list = dataclasses.field(default_factory=list)  # in full, what the reason lists in part
 
     @property
     def counted(self):
@@ -52,7 +55,7 @@ class Check:
         findings = [finding.as_dict() | ({"accepted": self.accepted[finding.key]} if finding.key in self.accepted else {})
                     for finding in self.findings]
         return {"name": self.name, "status": self.status, "cells": self.cells, "findings": findings,
-                **({"reason": self.reason} if self.reason else {})}
+                **({"reason": self.reason} if self.reason else {}), **({"details": self.details} if self.details else {})}
 
     def summary(self):
         if self.status == "error":
@@ -78,6 +81,7 @@ class Report:
     checks: list = dataclasses.field(default_factory=list)
     not_run: list = dataclasses.field(default_factory=list)  # {"check": name, "reason": why}
     error: str = ""  # an input that stopped the run before any check
+    error_details: list = dataclasses.field(default_factory=list)  # in full, what the error lists in part
     unmatched: list = dataclasses.field(default_factory=list)  # baseline entries that no finding matches
 
     @property
@@ -88,7 +92,8 @@ class Report:
 
     def as_dict(self):
         return {"foqa": __version__, "command": self.command, "exit": self.exit_code, "inputs": self.inputs, "notes": self.notes,
-                **({"error": self.error} if self.error else {}), "checks": [check.as_dict() for check in self.checks],
+                **({"error": self.error} if self.error else {}), **({"error_details": self.error_details} if self.error_details else {}),
+                "checks": [check.as_dict() for check in self.checks],
                 "not_run": self.not_run, "baseline_unmatched": self.unmatched}
 
     def write(self, path):

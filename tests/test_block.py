@@ -281,3 +281,11 @@ def test_input_path_against_liberty(tmp_path, corner, key):
         slew = at(schmitt[f"{first}_transition"], 0.1, load)
         sums.append(at(schmitt[f"cell_{first}"], 0.1, load) + at(inverter[f"cell_{second}"], slew, 0.005))
     assert reported == pytest.approx(max(sums), rel=0.1)
+
+
+def test_summary_counts_each_tap_and_fill_once(capsys, monkeypatch):
+    """A stubbed database with the netlist's instances and two fo16_tap_1 taps: the summary line says two."""
+    netlist = instances.netlist_instances(ROOT / "block" / "bank.v")
+    monkeypatch.setattr(instances, "database_instances", lambda odb: netlist | {"TAP_0": "fo16_tap_1", "TAP_1": "fo16_tap_1"})
+    assert instances.main(["--netlist", str(ROOT / "block" / "bank.v"), "--odb", "stubbed.odb"]) == 0
+    assert capsys.readouterr().out.strip() == "58 instances of bank.v in stubbed.odb, and 2 taps and fills; 0 differences"

@@ -68,6 +68,29 @@ def test_views_differ(capsys, library, case, words):
     shutil.copy(CASES / case, library / "cdl" / "fo16.cdl")
     code, printed = foqa(capsys, "lefgds", "--lib", str(library))
     assert code == 2 and words in printed
+    assert "lefgds: not run, the error above stopped the run before any check" in printed
+
+
+def test_cut_list_says_what_it_left_out(capsys, library, tmp_path):
+    """Nine cells missing from the CDL: eight are named, the ninth is counted, and the report holds all nine."""
+    shutil.copy(CASES / "one_cell.cdl", library / "cdl" / "fo16.cdl")
+    code, printed = foqa(capsys, "lefgds", "--lib", str(library), "-o", str(tmp_path / "report.json"))
+    assert code == 2
+    assert ("9 cells of the LEF are not in the CDL: fo16_buf_16 fo16_buf_8 fo16_ebufn_8 fo16_esddiode_2 fo16_fill_1 fo16_fill_4 "
+            "fo16_schmitt_2 fo16_tap_1 and 1 more") in printed
+    details = json.loads((tmp_path / "report.json").read_text())["error_details"]
+    assert details == ["9 cells of the LEF are not in the CDL: fo16_buf_16 fo16_buf_8 fo16_ebufn_8 fo16_esddiode_2 fo16_fill_1 fo16_fill_4 "
+                       "fo16_schmitt_2 fo16_tap_1 fo16_tie_1"]
+
+
+def test_cut_differences_are_all_in_the_report(capsys, library, tmp_path):
+    """Eleven differences: ten are given, the eleventh is counted, and the report holds all eleven."""
+    shutil.copy(CASES / "every_pin_differs.cdl", library / "cdl" / "fo16.cdl")
+    code, printed = foqa(capsys, "lefgds", "--lib", str(library), "-o", str(tmp_path / "report.json"))
+    assert code == 2 and "; and 1 more differences, every one in the report's error_details" in printed
+    details = json.loads((tmp_path / "report.json").read_text())["error_details"]
+    assert len(details) == 11 and details[0] == "1 cells of the CDL are not in the LEF: fo16_spare_1"
+    assert "fo16_tie_1: the LEF has the pins HI LO VGND VNB VPB VPWR, the CDL HI LO Q VGND VPB VPWR" in details
 
 
 def test_gds_missing_or_cut_short(capsys, library):

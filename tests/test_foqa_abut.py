@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -133,9 +134,13 @@ def test_tap_rails_from_its_pins(library):
 
 # Where a marker lies: the nearest seam or rail within the reach, else the cell
 
+def boundary(row, placed):
+    return db.Box(placed.x, row.y, placed.x + placed.width, row.y + HEIGHT)
+
+
 def two_rows():
     cells = (abut.Placed("a", "R0", 0, 1000), abut.Placed("b", "MY", 1000, 3000))
-    return abut.Index([abut.Row(0, True, 0, cells), abut.Row(HEIGHT, False, 0, cells)], HEIGHT, 1270)
+    return abut.Index([abut.Row(0, True, 0, cells), abut.Row(HEIGHT, False, 0, cells)], HEIGHT, 1270, boundary)
 
 
 @pytest.mark.parametrize("x, y, kind", [
@@ -153,10 +158,62 @@ def test_nearest_place(x, y, kind):
         assert (place.placed.cell, place.other.cell, place.row.y) == ("a", "b", HEIGHT)
 
 
-@pytest.mark.parametrize("left, right, cell", [(900, 1300, "b"), (600, 1100, "a")])
-def test_rail_names_the_cells_under_most_of_the_marker(left, right, cell):
+def three_cells():
+    cells = (abut.Placed("a", "R0", 0, 1000), abut.Placed("b", "MY", 1000, 1000), abut.Placed("c", "R0", 2000, 3000))
+    return abut.Index([abut.Row(0, False, 0, cells)], HEIGHT, 1270, boundary)
+
+
+@pytest.mark.parametrize("x, pair", [
+    (1900, ("b", "c")),  # inside b, 0.1 um from its right side and 0.9 um from its left
+    (1100, ("a", "b")),  # the other way round
+    (2100, ("b", "c")),  # inside c, 0.1 um from b
+])
+def test_seam_nearer_each_side(x, pair):
+    place = three_cells().locate(db.Box(x - 5, 2000, x + 5, 2010))
+    assert (place.kind, place.placed.cell, place.other.cell) == ("seam", *pair)
+
+
+def test_pair_named_only_when_it_draws_every_shape_of_the_marker():
+    """At the seam of b and c, a marker that a and c draw, as a cell whose metal reaches past its outline would, is no
+    fault of the pair b and c: it is named by a and c together."""
+    index = three_cells()
+    row = index.rows[0]
+    a, b, c = row.placed
+    place = index.locate(db.Box(1950, 2000, 2050, 2010), [(row, a), (row, c)])
+    assert place.kind == "cell" and [each.cell for _, each in place.drawn] == ["a", "c"]
+    place = index.locate(db.Box(1950, 2000, 2050, 2010), [(row, b), (row, c)])
+    assert (place.kind, place.placed.cell, place.other.cell) == ("seam", "b", "c")
+    place = index.locate(db.Box(1950, 2000, 2050, 2010), [(row, c)])
+    assert (place.kind, place.placed.cell, place.other.cell) == ("seam", "b", "c")
+
+
+def test_rail_taken_by_the_cells_that_draw_the_marker():
+    """A marker 3 nm over the rail, drawn by the two cells either side of a seam in the lower row: the seam, not the rail."""
+    index = two_rows()
+    lower = index.rows[0]
+    a, b = lower.placed
+    place = index.locate(db.Box(900, HEIGHT - 600, 1100, HEIGHT + 3), [(lower, a), (lower, b)])
+    assert (place.kind, place.placed.cell, place.other.cell) == ("seam", "a", "b")
+
+
+def test_marker_in_a_third_cell_is_not_the_pairs():
+    """1.0 um into c, within the reach of the seam of b and c, but across 0.3 um of a second seam: only a seam whose two
+    cells hold it is named, so a marker that spans b, c and beyond the row's end takes the cell it lies in."""
+    place = three_cells().locate(db.Box(2700, 2000, 5200, 2010))
+    assert place.kind == "cell" and place.placed.cell == "c"
+
+
+@pytest.mark.parametrize("left, right, cell", [(1100, 1300, "b"), (600, 900, "a")])
+def test_rail_names_the_cells_that_hold_the_marker(left, right, cell):
     place = two_rows().locate(db.Box(left, HEIGHT - 50, right, HEIGHT + 50))
     assert (place.kind, place.placed.cell, place.other.cell) == ("rail", cell, cell)
+
+
+@pytest.mark.parametrize("left, right", [(900, 1300), (600, 1100)])
+def test_rail_marker_over_four_cells_is_no_pairs(left, right):
+    """Across a seam at a rail, a marker lies in four cells, so no pair at the seam or the rail holds it."""
+    place = two_rows().locate(db.Box(left, HEIGHT - 50, right, HEIGHT + 50))
+    assert place.kind == "cell"
 
 
 # Markers back to their junctions, with fake decks
@@ -186,9 +243,9 @@ def test_seam_markers_stable_between_batches(capsys, library, tmp_path, monkeypa
         reports.append([entry for entry in findings(report) if entry["kind"] == "finding"])
     assert reports[0] == reports[1] == [
         {"check": "abut", "cell": "fo16_inv_4|fo16_tie_1", "layer": "test.1", "x": 1.38, "y": 2.05,
-         "message": "fo16_inv_4 R0 beside fo16_tie_1 MY, magic test.1: planted", "kind": "finding"},
+         "message": "fo16_inv_4 R0 beside fo16_tie_1 MY, magic test.1: planted", "kind": "finding", "class": "junction"},
         {"check": "abut", "cell": "fo16_tap_1|fo16_tie_1", "layer": "test.1", "x": 0.46, "y": 1.0,
-         "message": "fo16_tap_1 MY beside fo16_tie_1 MY, magic test.1: planted", "kind": "finding"}]
+         "message": "fo16_tap_1 MY beside fo16_tie_1 MY, magic test.1: planted", "kind": "finding", "class": "junction"}]
     pictures = sorted(path.name for path in (tmp_path / "78" / "pictures").iterdir())
     assert pictures == ["fo16_inv_4_R0__fo16_tie_1_MY.png", "fo16_tap_1_MY__fo16_tie_1_MY.png"]
     assert (tmp_path / "78" / "pictures" / pictures[0]).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
@@ -224,16 +281,54 @@ def test_rail_markers_in_the_cells_frame(capsys, library, tmp_path, monkeypatch,
     fake_decks(monkeypatch, in_cells("fo16_inv_4", box, "foqa_abut_cells", ("r0", "m90")))
     code, printed = foqa(capsys, "abut", "--lib", str(library), "fo16_inv_4", "--folder", str(tmp_path / "run"))
     assert code == 1 and f"  {where}, magic test.1: planted" in printed
-    assert "abut: fail, 1 findings in 1 cells, 1 notes" in printed
+    assert "abut: fail, 1 findings in 1 cells, 2 notes" in printed and "note: fo16_tap_1 at (0, 0): findings by class: 1 rail" in printed
 
 
-def test_marker_inside_a_cell(capsys, library, tmp_path, monkeypatch):
+def test_marker_that_a_cell_raises_alone(capsys, library, tmp_path, monkeypatch):
+    """Planted in every placement of fo16_schmitt_2, alone too: one finding of the cell alone, and none of the arrays."""
     fake_decks(monkeypatch, in_cells("fo16_schmitt_2", db.Box(1950, 1950, 2050, 2050)))
-    code, printed = foqa(capsys, "abut", "--lib", str(library), "fo16_schmitt_2", "--folder", str(tmp_path / "run"))
+    code, printed = foqa(capsys, "abut", "--lib", str(library), "fo16_schmitt_2", "--folder", str(tmp_path / "run"), "-o", str(tmp_path / "r.json"))
     assert code == 1, printed
-    assert ("  fo16_schmitt_2 test.1 at (2, 2): inside fo16_schmitt_2, with no seam or rail of the array within 1.27 um, magic test.1: "
-            "planted") in printed
+    assert "  fo16_schmitt_2 test.1 at (2, 2): fo16_schmitt_2 alone, beside fo16_tap_1 on either side, magic test.1: planted" in printed
     assert "abut: fail, 1 findings in 1 cells" in printed
+    assert [entry["class"] for entry in findings(tmp_path / "r.json") if entry["kind"] == "finding"] == ["alone"]
+
+
+def in_arrays(cell, box):
+    """A Magic marker at one place in a cell's own coordinates, wherever the cell stands in a batch but alone."""
+    mark = in_cells(cell, box)
+    return lambda deck, top, placed: [] if top == abut.ALONE else mark(deck, top, placed)
+
+
+def test_marker_in_context(capsys, library, tmp_path, monkeypatch):
+    """Planted 2.76 um from either side of fo16_schmitt_2, wherever it stands but alone: a marker in context, named by
+    the cell and the neighbours it was first seen with."""
+    fake_decks(monkeypatch, in_arrays("fo16_schmitt_2", db.Box(2710, 2670, 2810, 2770)))
+    code, printed = foqa(capsys, "abut", "--lib", str(library), "fo16_schmitt_2", "--folder", str(tmp_path / "run"), "-o", str(tmp_path / "r.json"))
+    assert code == 1, printed
+    found = [entry for entry in findings(tmp_path / "r.json") if entry["kind"] == "finding"]
+    assert [(entry["cell"], entry["class"], entry["x"], entry["y"]) for entry in found] == [("fo16_schmitt_2", "context", 2.76, 2.72)]
+    assert re.fullmatch(r"inside fo16_schmitt_2 (R0|MY) in a row, first seen with \S+ \S+ on its left, \S+ \S+ on its right, .*, which "
+                        r"fo16_schmitt_2 does not raise alone, magic test.1: planted; in \d\d+ places", found[0]["message"]), found[0]["message"]
+
+
+@pytest.mark.parametrize("row", ["top", "bottom"])
+def test_marker_in_the_top_and_bottom_rows(capsys, library, tmp_path, monkeypatch, row):
+    """Planted at the seam of the first junction of a batch's tested rows, in its top or its bottom row only."""
+    def mark(deck, top, placed):
+        if deck != "magic" or not top.startswith("foqa_abut_0"):
+            return []
+        seams = [(left_box, right_box) for (left, _, left_box), (right, _, right_box) in zip(placed, placed[1:])
+                 if left_box.right == right_box.left and left_box.bottom == right_box.bottom and "fo16_tap_1" not in (left, right)]
+        rows = sorted({left_box.bottom for left_box, _ in seams})
+        bottom = rows[1] if row == "bottom" else rows[-2]  # the tested rows, inside the mirrored copies
+        left_box, right_box = next(pair for pair in seams if pair[0].bottom == bottom)
+        return [("test.1", "planted (test.1)", db.Box(right_box.left - 60, bottom + 2000, right_box.left + 40, bottom + 2100))]
+    fake_decks(monkeypatch, mark)
+    code, printed = foqa(capsys, "abut", "--lib", str(library), "fo16_inv_4", "--folder", str(tmp_path / "run"), "-o", str(tmp_path / "r.json"))
+    assert code == 1, printed
+    found = [entry for entry in findings(tmp_path / "r.json") if entry["kind"] == "finding"]
+    assert len(found) == 1 and found[0]["class"] == "junction" and "|" in found[0]["cell"]
 
 
 def test_clean_run_and_its_notes(capsys, library, tmp_path, monkeypatch):
@@ -244,8 +339,8 @@ def test_clean_run_and_its_notes(capsys, library, tmp_path, monkeypatch):
     assert code == 0, printed
     assert ("note: fo16_tap_1 at (0, 0): a sample of 20 (9.52%) of the 210 junctions of the 10 row cells, seed 2, holding 10 of the 10 "
             "row cells") in printed
-    assert sorted(calls) == [("klayout", "foqa_abut_0001"), ("klayout", "foqa_abut_cells"),
-                             ("magic", "foqa_abut_0001"), ("magic", "foqa_abut_cells")]
+    assert sorted(calls) == [("klayout", "foqa_abut_0001"), ("klayout", "foqa_abut_alone"), ("klayout", "foqa_abut_cells"),
+                             ("magic", "foqa_abut_0001"), ("magic", "foqa_abut_alone"), ("magic", "foqa_abut_cells")]
 
 
 def test_progress_per_batch(capsys, library, tmp_path, monkeypatch):
@@ -253,10 +348,11 @@ def test_progress_per_batch(capsys, library, tmp_path, monkeypatch):
     assert cli.main(["abut", "--lib", str(library), "--batch", "110", "--folder", str(tmp_path / "run")]) == 0
     progress = capsys.readouterr().err
     lines = progress.splitlines()
-    assert [line.split(";")[1] for line in lines] == [f" {done} of 3 batches done" for done in (1, 2, 3)]
+    assert [line.split(";")[1] for line in lines] == [f" {done} of 4 batches done" for done in (1, 2, 3, 4)]
     assert sorted(line.split(";")[0] for line in lines) == [
         "abut: foqa_abut_0001 (110 junctions): magic 0 markers in 0 s, klayout 0 markers in 0 s",
         "abut: foqa_abut_0002 (100 junctions): magic 0 markers in 0 s, klayout 0 markers in 0 s",
+        "abut: foqa_abut_alone (10 cells): magic 0 markers in 0 s, klayout 0 markers in 0 s",
         "abut: foqa_abut_cells (10 cells): magic 0 markers in 0 s, klayout 0 markers in 0 s"]
 
 
@@ -307,13 +403,14 @@ def test_options_refused(capsys, library, tmp_path, words, says):
     assert code == 2 and says in printed
 
 
-def test_two_tap_cells_need_tap(capsys, library, tmp_path, monkeypatch):
+def test_welltap_with_no_taps_is_not_chosen(capsys, library, tmp_path, monkeypatch):
+    """fo16_tie_1 made a WELLTAP cell in the LEF holds no tap, so the choice falls on fo16_tap_1, and the report says so."""
     edit_macro(library, "fo16_tie_1", "CLASS CORE ;", "CLASS CORE WELLTAP ;")
-    code, printed = foqa(capsys, "abut", "--lib", str(library), "--folder", str(tmp_path / "run"))
-    assert code == 2 and "has 2 cells of CLASS CORE WELLTAP (fo16_tap_1 fo16_tie_1); name its tap cell with --tap" in printed
     fake_decks(monkeypatch, lambda deck, top, placed: [])
-    code, printed = foqa(capsys, "abut", "--lib", str(library), "--tap", "fo16_tap_1", "--folder", str(tmp_path / "run"))
+    code, printed = foqa(capsys, "abut", "--lib", str(library), "fo16_inv_4", "--folder", str(tmp_path / "run"))
     assert code == 0, printed
+    assert ("note: fo16_tap_1 at (0, 0): tap cell fo16_tap_1: of the 2 cells of CLASS CORE WELLTAP, 1 are one row high with an n tap in "
+            "the nwell and a p tap outside it, and fo16_tap_1 is the narrowest (0.46 um); --tap names another") in printed
 
 
 def test_batch_gds_cut_short(capsys, library, tmp_path, monkeypatch):
@@ -334,7 +431,7 @@ def test_batch_gds_cut_short(capsys, library, tmp_path, monkeypatch):
     monkeypatch.setattr(abut, "layout_of", cut)
     fake_decks(monkeypatch, lambda deck, top, placed: [])
     code, printed = foqa(capsys, "abut", "--lib", str(library), "--folder", str(tmp_path / "run"))
-    assert code == 2 and "foqa_abut_cells.gds does not end with an ENDLIB record, so it is cut short" in printed
+    assert code == 2 and "foqa_abut_alone.gds does not end with an ENDLIB record, so it is cut short" in printed
 
 
 def test_batch_gds_missing_an_instance(capsys, library, tmp_path, monkeypatch):
@@ -347,7 +444,7 @@ def test_batch_gds_missing_an_instance(capsys, library, tmp_path, monkeypatch):
     monkeypatch.setattr(abut, "layout_of", dropped)
     fake_decks(monkeypatch, lambda deck, top, placed: [])
     code, printed = foqa(capsys, "abut", "--lib", str(library), "--folder", str(tmp_path / "run"))
-    assert code == 2 and "foqa_abut_cells.gds reads back with 122 instances in" in printed and "not the 123 instances in" in printed
+    assert code == 2 and "foqa_abut_alone.gds reads back with 39 instances in" in printed and "not the 40 instances in" in printed
 
 
 def test_a_deck_error_stops_the_run(capsys, library, tmp_path, monkeypatch):
@@ -357,7 +454,7 @@ def test_a_deck_error_stops_the_run(capsys, library, tmp_path, monkeypatch):
         raise decks.DeckError("magic exited with code 1")
     monkeypatch.setattr(decks, "magic", broken)
     code, printed = foqa(capsys, "abut", "--lib", str(library), "--folder", str(tmp_path / "run"))
-    assert code == 2 and "abut: error, foqa_abut_cells, magic: magic exited with code 1" in printed
+    assert code == 2 and "abut: error, foqa_abut_alone, magic: magic exited with code 1" in printed
 
 
 # The kit's decks
@@ -414,6 +511,72 @@ def test_planted_faults(capsys, library, tmp_path):
     assert pictures == ["fo16_inv_4_R0__fo16_inv_4_MY.png", "fo16_inv_4__fo16_inv_4_MX_VGND.png"]
 
 
+def draw_into(folder, cell, layer, box):
+    path = folder / "gds" / "fo16.gds"
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.cell(cell).shapes(layout.layer(*layer)).insert(box)
+    layout.write(str(path))
+
+
+def test_square_the_cell_raises_alone(capsys, library, tmp_path):
+    """A 0.14 um met1 square in the middle of fo16_inv_4 breaks met1's least area in the cell itself: one finding of
+    fo16_inv_4 alone from each deck, and none at its junctions, rails or in context."""
+    draw_into(library, "fo16_inv_4", (68, 20), db.Box(620, 2650, 760, 2790))
+    report = tmp_path / "report.json"
+    code, printed = foqa(capsys, "abut", "--lib", str(library), "fo16_inv_4", "-j", "2", "--folder", str(tmp_path / "run"), "-o", str(report))
+    assert code == 1, printed
+    found = [entry for entry in findings(report) if entry["kind"] == "finding"]
+    assert sorted((entry["cell"], entry["class"], entry["x"], entry["y"], entry["message"].split(", ")[2].split()[0]) for entry in found) == [
+        ("fo16_inv_4", "alone", 0.69, 2.72, "klayout"), ("fo16_inv_4", "alone", 0.69, 2.72, "magic")]
+
+
+def test_diffusion_near_the_side_is_named_at_its_junctions(capsys, library, tmp_path):
+    """fo16_inv_4's n diffusion drawn on to 0.06 um from its left side comes within 0.195 um of every neighbour's:
+    a fault of its junctions, the tap's among them, and not of the cell alone."""
+    draw_into(library, "fo16_inv_4", (65, 20), db.Box(60, 470, 300, 1770))
+    report = tmp_path / "report.json"
+    code, printed = foqa(capsys, "abut", "--lib", str(library), "fo16_inv_4", "-j", "2", "--folder", str(tmp_path / "run"), "-o", str(report))
+    assert code == 1, printed
+    found = [entry for entry in findings(report) if entry["kind"] == "finding"]
+    assert found and {entry["class"] for entry in found} == {"junction"}
+    assert {entry["layer"] for entry in found} == {"diff/tap.3", "difftap.3"}
+    assert "fo16_inv_4|fo16_tap_1" in {entry["cell"] for entry in found}
+    assert "fo16_inv_4 MY beside fo16_inv_4 R0" in {entry["message"].split(",")[0] for entry in found}
+
+
 def test_deck_time_out(capsys, library, tmp_path):
     code, printed = foqa(capsys, "abut", "--lib", str(library), "fo16_tie_1", "--timeout", "1", "--folder", str(tmp_path / "run"))
     assert code == 2 and "ran past its time-out of 1 s and was stopped" in printed
+
+
+# The tap cell among several WELLTAP cells
+
+def add_taps(folder, cell):
+    """An n tap in the nwell and a p tap outside it, drawn into a cell of the library's GDS."""
+    path = folder / "gds" / "fo16.gds"
+    layout = db.Layout()
+    layout.read(str(path))
+    tap = layout.layer(65, 44)
+    layout.cell(cell).shapes(tap).insert(db.Box(140, 700, 320, 1000))
+    layout.cell(cell).shapes(tap).insert(db.Box(140, 4300, 320, 4600))
+    layout.write(str(path))
+    text = (folder / "lef" / "fo16.lef").read_text()
+    kind = re.search(rf"^MACRO {cell}\n\s*(CLASS [^;]*;)", text, re.M)[1]
+    edit_macro(folder, cell, kind, "CLASS CORE WELLTAP ;")
+
+
+@pytest.mark.parametrize("other, chosen, ties", [
+    ("fo16_fill_4", "fo16_tap_1", ""),  # the wider cell comes first by name
+    ("fo16_tie_1", "fo16_tap_1", ""),  # the wider cell comes second
+    ("fo16_fill_1", "fo16_fill_1", ", first by name of 2 as narrow (fo16_fill_1 fo16_tap_1)"),
+])
+def test_narrowest_tap_then_by_name(capsys, library, tmp_path, monkeypatch, other, chosen, ties):
+    add_taps(library, other)
+    fake_decks(monkeypatch, lambda deck, top, placed: [])
+    code, printed = foqa(capsys, "abut", "--lib", str(library), "fo16_inv_4", "--folder", str(tmp_path / "run"))
+    assert code == 0, printed
+    assert (f"tap cell {chosen}: of the 2 cells of CLASS CORE WELLTAP, 2 are one row high with an n tap in the nwell and a p tap outside "
+            f"it, and {chosen} is the narrowest (0.46 um){ties}; --tap names another") in printed
+    code, printed = foqa(capsys, "abut", "--lib", str(library), "fo16_inv_4", "--tap", other, "--folder", str(tmp_path / "again"))
+    assert code == 0 and f"between {other} cells" in printed

@@ -47,10 +47,14 @@ def test_findings_alone_give_exit_1(capsys, library, tmp_path):
 
 
 def test_kit_library_runs_to_the_end(capsys, tmp_path):
-    """Every check over the kit's hd, abut on a fixed sample of 400 junctions."""
-    code, printed = foqa(capsys, "check", "--lib", str(HD), "--tap", "sky130_fd_sc_hd__tapvpwrvgnd_1", "--seed", "1", "--count", "400",
+    """Every check over the kit's hd, abut on a fixed sample of 400 junctions, with the tap cell chosen by rule."""
+    code, printed = foqa(capsys, "check", "--lib", str(HD), "--seed", "1", "--count", "400",
                          "-j", "2", "--folder", str(tmp_path / "abut"), "-o", str(tmp_path / "hd.json"))
     assert code in (0, 1), printed
     report = json.loads((tmp_path / "hd.json").read_text())
+    notes = [entry["message"] for entry in report["checks"][-1]["findings"] if entry["kind"] == "note"]
+    assert any(note.startswith("tap cell sky130_fd_sc_hd__tap_1: of the 11 cells of CLASS CORE WELLTAP, 9 are one row high with an n tap "
+                               "in the nwell and a p tap outside it, and sky130_fd_sc_hd__tap_1 is the narrowest (0.46 um), first by name "
+                               "of 4 as narrow") for note in notes), notes
     assert [check["name"] for check in report["checks"]] == ORDER
     assert all(check["status"] in ("pass", "fail") for check in report["checks"]), printed

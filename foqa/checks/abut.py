@@ -1,10 +1,13 @@
 """Every pair of row cells in every flip, abutted between taps and flipped rows, through Magic's full DRC and the kit's KLayout deck."""
 
+import collections
 import concurrent.futures
 import dataclasses
 import hashlib
+import itertools
 import json
 import random
+import re
 import sys
 import tempfile
 import time
@@ -21,7 +24,8 @@ from .wells import lef_classes
 
 NAME = "abut"
 OPTIONS = [
-    (("--tap",), {"metavar": "CELL", "help": "the library's tap cell (default: its one cell of CLASS CORE WELLTAP)"}),
+    (("--tap",), {"metavar": "CELL", "help": "the library's tap cell (default: its one cell of CLASS CORE WELLTAP, or of several the "
+                                              "narrowest one-row cell with an n tap in the nwell and a p tap outside it, then by name)"}),
     (("--pairs",), {"choices": ["all", "sample"], "default": "all", "help": "every junction, or a fixed-seed sample of them (default all)"}),
     (("--seed",), {"type": int, "default": 1, "help": "seed of the sample (default 1)"}),
     (("--count",), {"type": int, "default": 1600, "help": "junctions in the sample (default 1600)"}),
@@ -37,7 +41,31 @@ FLIPS = ("R0", "MY")
 DECKS = ("magic", "klayout")
 LARGEST_BATCH = 1600  # the tools' memory grows faster than the array, so no batch is larger
 ROW_LENGTH = 200_000  # nm; a row ends after the first junction that reaches it
+APART = 10_000  # nm between the cells run alone, past the reach of every rule up to met5
+MATCH = 5  # nm by which a marker may miss the cell's own marker and still be the same
 PICTURE = 800  # pixels along the longer side
+ALONE = "foqa_abut_alone"
+
+# The kit's layers that a rule's name starts with, in Magic's names (met5.2, diff/tap.3) and KLayout's (m5.2, difftap.3)
+RULE_LAYERS = {"m1": ("met1",), "met1": ("met1",), "m2": ("met2",), "met2": ("met2",), "m3": ("met3",), "met3": ("met3",),
+               "m4": ("met4",), "met4": ("met4",), "m5": ("met5",), "met5": ("met5",), "via": ("via",), "via2": ("via2",),
+               "via3": ("via3",), "via4": ("via4",), "mcon": ("mcon",), "ct": ("mcon",), "li": ("li1",), "licon": ("licon1",),
+               "poly": ("poly",), "npc": ("npc",), "diff/tap": ("diff", "tap"), "difftap": ("diff", "tap"), "diff": ("diff",),
+               "tap": ("tap",), "nsd": ("nsdm",), "psd": ("psdm",), "nwell": ("nwell",), "hvtp": ("hvtp",), "lvtn": ("lvtn",),
+               "hvi": ("hvi",)}
+# Layers that a rule with no such name may be about: what a cell draws to make its devices and wires, and for
+# Magic's rules on shapes that overlap between subcells, its cuts
+DRAWN = ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5")
+CUTS = ("licon1", "mcon", "via", "via2", "via3", "via4")
+NEAR = 5  # nm around a marker in which a cell's shapes count as drawing it
+
+
+def rule_layers(rule, text=""):
+    named = RULE_LAYERS.get(rule.lower().split(".")[0])
+    if named:
+        return named
+    return CUTS if "overlap" in text.lower() else DRAWN
+GROUPS = ("alone", "junction", "rail", "context")
 
 
 def um(value):
@@ -124,11 +152,41 @@ class Array:
     neighbour of the next, with a mirrored copy of the first below them and of the last above, so that every row
     meets a flipped row at both rails."""
 
-    def __init__(self, library, tap, reach, metals):
+    def __init__(self, library, tap, reach, metals, layers=None):
         self.library, self.tap, self.reach = library, tap, reach
         self.boxes = {name: macro.box for name, macro in library.macros.items()}
         self.height = self.boxes[tap].height()
         self.rails = rail_names(library.macros[tap], metals)
+        self.layers = layers or {}  # kit layer: (GDS layer, datatype)
+        self.shapes, self.regions = {}, {}
+
+    def region(self, cell, layers):
+        """What a cell draws on the kit's layers, flattened, in its GDS frame."""
+        key = (cell, layers)
+        if key not in self.regions:
+            layout, found = self.library.gds, db.Region()
+            for name in layers:
+                if name in self.layers:
+                    index = layout.find_layer(*self.layers[name])
+                    if index is not None:
+                        found += db.Region(layout.cell(cell).begin_shapes_rec(index))
+            self.regions[key] = found.merged()
+        return self.regions[key]
+
+    def distance(self, row, placed, layers, box, reach):
+        """How far a placed cell's nearest shape of the layers lies from a box in the array's coordinates, on
+        either axis, or None past reach."""
+        local = self.trans(row, placed).inverted() * box
+        shapes = self.region(placed.cell, layers).interacting(db.Region(local.enlarged(reach, reach)))
+        gaps = [max(0, shape.left - local.right, local.left - shape.right, shape.bottom - local.top, local.bottom - shape.top)
+                for shape in (polygon.bbox() for polygon in shapes.each())]
+        return min(gaps) if gaps else None
+
+    def outline(self, row, placed):
+        """Everything the cell draws, placed: its GDS cell's bounding box in the array's coordinates."""
+        if placed.cell not in self.shapes:
+            self.shapes[placed.cell] = self.library.gds.cell(placed.cell).bbox()
+        return self.trans(row, placed) * self.shapes[placed.cell]
 
     def width(self, cell):
         return self.boxes[cell].width()
@@ -176,10 +234,28 @@ class Array:
         return [self.row(content, y + index * self.height, index % 2 == 0, group) for index, content in enumerate(sequence)]
 
     def cells_batch(self, cells):
-        """The first batch: each cell in both flips between taps, over its own mirror above and below, which no
-        junction batch is sure to give. Cells are not run alone, since the kit's decks judge them one at a time."""
+        """Each cell in both flips between taps, over its own mirror above and below, which no junction batch is
+        sure to give."""
         rows = self.stack(self.fill([[(cell, flip)] for cell in cells for flip in FLIPS]), 0, 0, own_covers=True)
         return Batch("foqa_abut_cells", [], rows, list(cells))
+
+    def alone_batch(self, cells):
+        """Each cell by itself beside one tap, once with the tap on its left (tap A) and once on its right (A tap),
+        as the other batches place it beside a tap, with every such pair far from the others. A marker that the
+        cell raises in both is its own; one that a side raises alone belongs to the junction there."""
+        tap, rows, x, y = self.tap, [], 0, 0
+        for index, cell in enumerate(cells):
+            for copy, entries in enumerate(((tap, cell), (cell, tap))):
+                width = sum(self.width(each) for each in entries)
+                if x and x + width > ROW_LENGTH:
+                    x, y = 0, y + self.height + APART
+                placed, left = [], x
+                for each in entries:
+                    placed.append(Placed(each, "R0", left, self.width(each)))
+                    left += self.width(each)
+                rows.append(Row(y, False, 2 * index + copy, tuple(placed)))
+                x += width + APART
+        return Batch(ALONE, [], rows, list(cells))
 
     def junction_batch(self, name, junctions):
         units = [[(left, left_flip), (right, right_flip)] for left, left_flip, right, right_flip in junctions]
@@ -330,19 +406,53 @@ class Place:
     placed: Placed
     other_row: Row = None
     other: Placed = None
+    drawn: tuple = ()  # (row, placed) of every cell that draws the marker, for a cell
 
 
 class Index:
     """Rows and cells of a batch by place, and where a marker lies. Magic marks the offending shape on one side of
     a seam only, up to a rule's distance from it, so a marker belongs to the nearest seam or rail within a reach,
-    the kit's nwell spacing, which is the widest spacing of the layers up to met1, and otherwise to the cell it
-    lies in."""
+    the kit's nwell spacing, which is the widest spacing of the layers up to met1, as long as the two cells there
+    hold it, and otherwise to the cell it lies in. outline(row, placed) is what a placed cell draws."""
 
-    def __init__(self, rows, height, reach):
+    def __init__(self, rows, height, reach, outline):
         self.rows = sorted(rows, key=lambda row: row.y)
         self.bottoms = [row.y for row in self.rows]
-        self.height, self.reach = height, reach
+        self.height, self.reach, self.outline = height, reach, outline
         self.lefts = {row: [placed.x for placed in row.placed] for row in self.rows}
+
+    def holds(self, box, pairs):
+        """Whether the outlines of the (row, placed) pairs cover the marker."""
+        return (db.Region(box) - db.Region([self.outline(row, placed) for row, placed in pairs])).is_empty()
+
+    def holders(self, box):
+        """(row, placed) of the one cell that a marker lies inside: the cell whose outline on the site grid holds
+        it, or else the only cell whose drawn extent holds it, since wells and large metal may reach past the
+        outline. None for a marker across a seam or rail."""
+        inside, drawn = [], []
+        for row in self.rows_at(box.bottom - self.height, box.top + self.height):
+            for placed in self.in_row(row, box.left - self.height, box.right + self.height):
+                frame = db.Box(placed.x, row.y, placed.x + placed.width, row.y + self.height)
+                if frame.contains(box.p1) and frame.contains(box.p2):
+                    inside.append((row, placed))
+                extent = self.outline(row, placed)
+                if extent.contains(box.p1) and extent.contains(box.p2):
+                    drawn.append((row, placed))
+        return inside or (drawn if len(drawn) == 1 else [])
+
+    def beside(self, row, placed):
+        """The cells either side of a placed cell in its row, and the nearest one in each row above and below."""
+        at = row.placed.index(placed)
+        sides = [row.placed[at - 1] if at else None, row.placed[at + 1] if at + 1 < len(row.placed) else None]
+        middle = placed.x + placed.width // 2
+        across = []
+        for other in self.rows_at(row.y - self.height, row.y + 2 * self.height):
+            if other is row or other.group != row.group or abs(other.y - row.y) != self.height:
+                continue
+            cells = self.in_row(other, middle, middle)
+            if cells:
+                across.append((other.y > row.y, cells[0]))
+        return sides, sorted(across, key=lambda each: each[0])
 
     def rows_at(self, low, high):
         rows = self.rows[bisect_left(self.bottoms, low - self.height):bisect_right(self.bottoms, high)]
@@ -353,9 +463,25 @@ class Index:
         first = max(0, bisect_left(self.lefts[row], low) - 1)
         return [placed for placed in row.placed[first:bisect_right(self.lefts[row], high)] if placed.x + placed.width >= low]
 
-    def locate(self, box):
+    def near(self, box, margin):
+        """(row, placed) of every cell whose drawn extent comes within margin of a box."""
+        wider = box.enlarged(margin, margin)
+        return [(row, placed) for row in self.rows_at(wider.bottom - self.height, wider.top + self.height)
+                for placed in self.in_row(row, wider.left - self.height, wider.right + self.height)
+                if self.outline(row, placed).overlaps(wider) or self.outline(row, placed).touches(wider)]
+
+    def locate(self, box, drawn=()):
+        """Where a marker lies. drawn holds (row, placed) of the cells whose shapes make it: a seam or rail is named
+        only when its two cells take in all of them, and with none, only when the two cells' extents hold it."""
         centre, reach = box.center(), self.reach
         rows = self.rows_at(box.bottom - reach, box.top + reach)
+        ids = {(id(row), id(placed)) for row, placed in drawn}
+
+        def taken(pairs):
+            if ids:
+                return ids <= {(id(row), id(placed)) for row, placed in pairs}
+            return self.holds(box, pairs)
+
         near = []  # (distance, distance from the centre, place)
         for lower, upper in zip(rows, rows[1:]):
             rail = upper.y
@@ -364,27 +490,42 @@ class Index:
             distance = max(0, box.bottom - rail, rail - box.top)
             if distance <= reach and self.in_row(lower, box.left, box.right) and self.in_row(upper, box.left, box.right):
                 reference, other = (lower, upper) if not lower.flipped else (upper, lower)
-                near.append((distance, abs(centre.y - rail), Place("rail", reference, self.widest(reference, box), other, self.widest(other, box))))
+                place = Place("rail", reference, self.widest(reference, box, drawn), other, self.widest(other, box, drawn))
+                if taken([(reference, place.placed), (other, place.other)]):
+                    near.append((distance, abs(centre.y - rail), place))
         for row in rows:
             if box.bottom > row.y + self.height or box.top < row.y:
                 continue
             cells = self.in_row(row, box.left - reach, box.right + reach)
             for left, right in zip(cells, cells[1:]):
                 distance = max(0, box.left - right.x, right.x - box.right)
-                if left.x + left.width == right.x and distance <= reach:
+                if left.x + left.width == right.x and distance <= reach and taken([(row, left), (row, right)]):
                     near.append((distance, abs(centre.x - right.x), Place("seam", row, left, row, right)))
         if near:
             return min(near, key=lambda each: each[:2])[2]
+        if drawn:
+            row, placed = min(drawn, key=lambda each: (each[0].y, each[1].x))
+            return Place("cell", row, placed, drawn=tuple(drawn))
         rows = self.rows_at(centre.y, centre.y) or [min(self.rows, key=lambda row: min(abs(row.y - centre.y), abs(row.y + self.height - centre.y)))]
         row = rows[0]
         cells = self.in_row(row, centre.x, centre.x) or row.placed
-        return Place("cell", row, min(cells, key=lambda placed: max(0, placed.x - centre.x, centre.x - placed.x - placed.width)))
+        placed = min(cells, key=lambda placed: max(0, placed.x - centre.x, centre.x - placed.x - placed.width))
+        return Place("cell", row, placed, drawn=((row, placed),))
 
-    def widest(self, row, box):
-        """The cell of a row that shares the most of the marker's width, and of those the one nearest its centre."""
+    def widest(self, row, box, drawn=()):
+        """The cell of a row that draws the marker, or else the one that shares the most of its width, and of those the
+        one nearest its centre."""
         def share(placed):
             return min(box.right, placed.x + placed.width) - max(box.left, placed.x), -abs(placed.x + placed.width // 2 - box.center().x)
-        return max(self.in_row(row, box.left, box.right), key=share)
+        cells = self.in_row(row, box.left, box.right)
+        drawing = [placed for other, placed in drawn if other is row and placed in cells]
+        return max(drawing or cells, key=share)
+
+
+def same_place(first, second):
+    """Two boxes whose corners lie within MATCH of each other's."""
+    return (abs(first.left - second.left) <= MATCH and abs(first.bottom - second.bottom) <= MATCH and abs(first.right - second.right) <= MATCH
+            and abs(first.top - second.top) <= MATCH)
 
 
 def description(text, rule):
@@ -405,14 +546,18 @@ class Picture:
 
 
 class Mapper:
-    """Findings from the merged markers of each batch. A location is in um in the frame of what the marker lies
-    at, with the row unflipped: the junction's left cell's left side at x = 0 and its bottom rail at y = 0, or the
-    same for the cell of the unflipped row at a rail, turned to R0, or for the cell a marker lies inside. It is the
-    same in every batch and every run."""
+    """Findings from the merged markers of each batch, in four classes: a cell alone, a junction at a seam, two
+    cells at a rail, and a cell in context. A location is in um in the frame of what the marker lies at, with the
+    row unflipped: the junction's left cell's left side at x = 0 and its bottom rail at y = 0, or the same for the
+    cell of the unflipped row at a rail, turned to R0, or for the cell a marker lies inside. It is the same in
+    every batch and every run. The batch of cells alone must come first: a marker that lies inside one cell and
+    that the cell raises alone is dropped from the other batches."""
 
-    def __init__(self, array):
-        self.array = array
+    def __init__(self, array, judged):
+        self.array, self.judged = array, set(judged)
         self.findings, self.pictures = {}, {}
+        self.own = {}  # cell: [(deck, rule, box in the cell's frame)] of its markers alone
+        self.contexts = {}  # (cell, deck, rule, place): [finding, places]
 
     def merged(self, markers):
         """Markers of one deck and rule that touch, as one: Magic cuts a violation into tiles that depend on what lies around it."""
@@ -422,19 +567,100 @@ class Mapper:
             groups.setdefault((marker.deck, marker.rule, marker.text), []).append(box)
         return [(key, polygon.bbox()) for key, boxes in sorted(groups.items()) for polygon in db.Region(boxes).merged().each()]
 
-    def add_batch(self, batch, markers):
-        index = Index(batch.rows, self.array.height, self.array.reach)
-        for (deck, rule, text), box in self.merged(markers):
-            self.add(index.locate(box), deck, rule, text, box)
+    def drawn(self, index, rule, text, box):
+        """(row, placed) of the cells whose shapes on the rule's layers make the marker, within NEAR of it. Magic marks
+        one side of a spacing only, so where one cell alone draws it, the nearest other cell with a shape within the
+        spacing that the deck's text gives is the other side."""
+        layers = rule_layers(rule, text)
+        if layers is CUTS:
+            return self.overlapping_cuts(index, box)
+        found = [(row, placed) for row, placed in index.near(box, NEAR) if self.array.distance(row, placed, layers, box, NEAR) is not None]
+        spacing = re.search(r"spacing\D*?([\d.]+)\s*um", text, re.I)
+        if len(found) != 1 or not spacing:
+            return found
+        reach = round(float(spacing[1]) * 1000)
+        others = [(distance, row, placed) for row, placed in index.near(box, reach) if (row, placed) != found[0]
+                  and (distance := self.array.distance(row, placed, layers, box, reach)) is not None]
+        if not others:
+            return found
+        nearest = min(distance for distance, _, _ in others)
+        return found + [(row, placed) for distance, row, placed in others if distance == nearest]
 
-    def add(self, place, deck, rule, text, box):
+    def overlapping_cuts(self, index, box):
+        """The cells whose cuts under a marker overlap another cell's in part, which is what Magic refuses between
+        subcells: overlap that is not one shape over another of the same size."""
+        near = db.Region(box.enlarged(NEAR, NEAR))
+        pieces = {}
+        for row, placed in index.near(box, NEAR):
+            for layer in CUTS:
+                cuts = self.array.region(placed.cell, (layer,)).transformed(self.array.trans(row, placed)) & near
+                if not cuts.is_empty():
+                    pieces.setdefault((row, placed), {})[layer] = cuts
+        found = set()
+        for first, second in itertools.combinations(pieces, 2):
+            for layer in pieces[first].keys() & pieces[second].keys():
+                one, other = pieces[first][layer].interacting(pieces[second][layer]), pieces[second][layer].interacting(pieces[first][layer])
+                if not (one ^ other).is_empty():
+                    found |= {first, second}
+        return [key for key in pieces if key in found]
+
+    def add_batch(self, batch, markers):
+        index = Index(batch.rows, self.array.height, self.array.reach, self.array.outline)
+        if batch.name == ALONE:
+            self.add_alone(index, markers)
+            return
+        for (deck, rule, text), box in self.merged(markers):
+            drawn = self.drawn(index, rule, text, box)
+            alone = drawn if len(drawn) == 1 else [] if drawn else index.holders(box)
+            if not any(self.raised_alone(row, placed, deck, rule, box) for row, placed in alone):
+                self.add(index, index.locate(box, drawn), deck, rule, text, box)
+
+    def raised_alone(self, row, placed, deck, rule, box):
+        """Whether the cell raises the same marker alone: same deck and rule, each corner within MATCH."""
+        seen = self.array.cell_frame(row, placed) * box
+        return any(deck == own_deck and rule == own_rule and same_place(own_box, seen) for own_deck, own_rule, own_box in self.own.get(placed.cell, []))
+
+    def keep(self, finding, name, picture, seen):
+        self.findings.setdefault(finding.key, finding)
+        self.pictures.setdefault(name, Picture(name, picture)).boxes.append(seen)
+
+    def add_alone(self, index, markers):
+        """The cell's own markers: those inside it in both of its places beside a tap, the same in its own frame.
+        A marker across the seam with the tap, or inside the tap, is left to the junction batches."""
+        seen = {}  # (cell, copy): [(deck, rule, text, box in the cell's frame)]
+        for (deck, rule, text), box in self.merged(markers):
+            holders = self.drawn(index, rule, text, box) or index.holders(box)
+            if len(holders) != 1:
+                continue
+            row, placed = holders[0]
+            if placed is not row.placed[1 - row.group % 2]:
+                continue
+            seen.setdefault((placed.cell, row.group % 2), []).append((deck, rule, text, self.array.cell_frame(row, placed) * box))
+        tap = self.array.tap
+        for (cell, copy), found in sorted(seen.items()):
+            if copy:
+                continue
+            others = seen.get((cell, 1), [])
+            for deck, rule, text, box in found:
+                if not any(deck == other[0] and rule == other[1] and same_place(other[3], box) for other in others):
+                    continue
+                self.own.setdefault(cell, []).append((deck, rule, box))
+                if cell not in self.judged:
+                    continue
+                said = f"{deck} {rule}" + (f": {described}" if (described := description(text, rule)) else "")
+                centre = box.center()
+                finding = Finding(NAME, cell, rule, um(centre.x), um(centre.y), f"{cell} alone, beside {tap} on either side, {said}",
+                                  group="alone")
+                shown = self.array.row([(tap, "R0"), (cell, "R0"), (tap, "R0")], 0, False, 0)
+                self.keep(finding, f"{cell}_alone", [shown], self.array.cell_frame(shown, shown.placed[1]).inverted() * box)
+
+    def add(self, index, place, deck, rule, text, box):
         array, height = self.array, self.array.height
         said = f"{deck} {rule}" + (f": {described}" if (described := description(text, rule)) else "")
         if place.kind == "cell":
-            cell, frame = place.placed.cell, array.cell_frame(place.row, place.placed)
-            message = f"inside {cell}, with no seam or rail of the array within {um(array.reach):g} um, {said}"
-            name, picture = cell, [array.row([(cell, "R0")], 0, False, 0)]
-        elif place.kind == "seam":
+            self.add_context(index, place, deck, rule, said, box)
+            return
+        if place.kind == "seam":
             left, right, row = place.placed, place.other, place.row
             frame = db.Trans(db.Trans.M0, -left.x, row.y + height) if row.flipped else db.Trans(-left.x, -row.y)
             junction = (left.cell, left.flip, right.cell, right.flip)
@@ -443,7 +669,7 @@ class Mapper:
             if canonical(junction) != junction or (mirrored(junction) == junction and 2 * (frame * box).center().x > width):
                 junction = canonical(junction)
                 frame = db.Trans(db.Trans.M90, width, 0) * frame
-            cell, message = f"{junction[0]}|{junction[2]}", f"{junction_name(junction)}, {said}"
+            cell, message, group = f"{junction[0]}|{junction[2]}", f"{junction_name(junction)}, {said}", "junction"
             name, picture = "{}_{}__{}_{}".format(*junction), [array.row([junction[:2], junction[2:]], 0, False, 0)]
         else:
             # In the frame of the cell of the unflipped row, turned to R0, the other cell is MX or R180
@@ -457,7 +683,7 @@ class Mapper:
             level = 0 if above else height
             if (other.cell, turned, shift) == (reference.cell, "MX", 0) and ((frame * box).center().y < level) == above:
                 frame = db.Trans(db.Trans.M0, 0, 2 * level) * frame
-            cell = f"{reference.cell}/{other.cell}"
+            cell, group = f"{reference.cell}/{other.cell}", "rail"
             message = (f"{reference.cell} R0 {'above' if above else 'below'} {other.cell} {turned} at the {rail} rail"
                        + (f", shifted {um(shift):g} um" if shift else "") + f", {said}")
             name = f"{reference.cell}__{other.cell}_{turned}_{rail}" + (f"_{shift}" if shift else "")
@@ -465,9 +691,48 @@ class Mapper:
                        Row(-height if above else height, True, 0, (Placed(other.cell, "R0" if turned == "MX" else "MY", shift, other.width),))]
         seen = frame * box
         centre = seen.center()
-        finding = Finding(NAME, cell, rule, um(centre.x), um(centre.y), message)
-        self.findings.setdefault(finding.key, finding)
-        self.pictures.setdefault(name, Picture(name, picture)).boxes.append(seen)
+        self.keep(Finding(NAME, cell, rule, um(centre.x), um(centre.y), message, group=group), name, picture, seen)
+
+    def add_context(self, index, place, deck, rule, said, box):
+        """A marker that no seam or rail takes: named by the cell that draws it, with the neighbours of the first place
+        it was seen, and how many places gave it; or by every cell that draws it, where several far apart do."""
+        row, placed = place.row, place.placed
+        frame = self.array.cell_frame(row, placed)
+        seen = frame * box
+        centre = seen.center()
+        counts = collections.Counter((each.cell, each.flip) for _, each in place.drawn) if len(place.drawn) > 1 else {(placed.cell, placed.flip): 1}
+        cells = sorted(counts)
+        name = "+".join(dict.fromkeys(cell for cell, _ in cells))
+        key = (name, deck, rule, um(centre.x), um(centre.y))
+        if key in self.contexts:
+            self.contexts[key][1] += 1
+            return
+        if len(place.drawn) > 1:
+            drawing = ", ".join(f"{cell} {flip}" + (f" ({counts[cell, flip]} of them)" if counts[cell, flip] > 1 else "") for cell, flip in cells)
+            message = f"drawn by {drawing} together, with {placed.cell} {placed.flip} as the frame, none of which raises it alone, {said}"
+            shown = [Row(each_row.y - row.y, each_row.flipped, 0, (dataclasses.replace(each, x=each.x - placed.x),)) for each_row, each in place.drawn]
+            name_of = f"{name.replace('+', '__')}_context_{len(self.contexts) + 1}"
+            self.contexts[key] = [Finding(NAME, name, rule, um(centre.x), um(centre.y), message, group="context"), 1]
+            self.pictures[name_of] = Picture(name_of, shown, [db.Trans(-placed.x, -row.y) * box])
+            return
+        (left, right), across = index.beside(row, placed)
+        words = [f"{side.cell} {side.flip} on its {where}" for side, where in ((left, "left"), (right, "right")) if side]
+        words += [f"{other.cell} {'above' if up != row.flipped else 'below'}" for up, other in across]
+        neighbours = ", ".join(words) or "nothing beside it"
+        message = f"inside {placed.cell} {placed.flip} in a row, first seen with {neighbours}, which {placed.cell} does not raise alone, {said}"
+        shown = self.array.row([(side.cell, side.flip) for side in (left, placed, right) if side], 0, False, 0)
+        self.contexts[key] = [Finding(NAME, placed.cell, rule, um(centre.x), um(centre.y), message, group="context"), 1]
+        name_of = f"{placed.cell}_context_{len(self.contexts)}"
+        self.pictures[name_of] = Picture(name_of, [shown], [self.array.cell_frame(shown, shown.placed[1 if left else 0]).inverted() * seen])
+
+    def settled(self):
+        """Every finding, the contexts with the count of places that gave them."""
+        found = dict(self.findings)
+        for finding, places in self.contexts.values():
+            if places > 1:
+                finding = dataclasses.replace(finding, message=f"{finding.message}; in {places} places")
+            found.setdefault(finding.key, finding)
+        return list(found.values())
 
 
 def draw_pictures(array, pictures, folder, kit):
@@ -499,16 +764,42 @@ def draw_pictures(array, pictures, folder, kit):
 
 # The check
 
-def choose_tap(library, tap):
+def both_taps(library, kit, cell):
+    """Whether a cell's layout holds an n tap in the nwell and a p tap outside it."""
+    layout, top = library.gds, library.gds.cell(cell)
+    if top is None:
+        return False
+    region = {}
+    for name in ("tap", "nwell"):
+        number, datatype = kit.gds[name]["drawing"]
+        index = layout.find_layer(number, datatype)
+        region[name] = db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
+    return not (region["tap"] & region["nwell"]).is_empty() and not (region["tap"] - region["nwell"]).is_empty()
+
+
+def choose_tap(library, kit, tap):
+    """The tap cell, and a note on how it was chosen where the library has more than one WELLTAP cell: the
+    narrowest one row high that holds both taps, then the first by name."""
     if tap:
         if tap not in library.macros:
             raise InputError(f"--tap {tap}: the library {library.name} holds no such cell")
-        return tap
+        return tap, None
     taps = sorted(cell for cell, kind in lef_classes(library).items() if kind == "CORE WELLTAP" and cell in library.macros)
-    if len(taps) != 1:
-        raise InputError(f"the library's LEF has {len(taps)} cells of CLASS CORE WELLTAP"
-                         + (f" ({' '.join(taps)})" if taps else "") + "; name its tap cell with --tap")
-    return taps[0]
+    if not taps:
+        raise InputError("the library's LEF has no cell of CLASS CORE WELLTAP; name its tap cell with --tap")
+    if len(taps) == 1:
+        return taps[0], None
+    heights = {cell: library.sites.get(library.macros[cell].site, kit.sites.get(library.macros[cell].site, (0, None)))[1] for cell in taps}
+    fit = [cell for cell in taps if library.macros[cell].box.height() == heights[cell] and both_taps(library, kit, cell)]
+    if not fit:
+        raise InputError(f"none of the library's {len(taps)} cells of CLASS CORE WELLTAP ({' '.join(taps)}) is one row high with an n tap "
+                         "in the nwell and a p tap outside it; name its tap cell with --tap")
+    chosen = min(fit, key=lambda cell: (library.macros[cell].box.width(), cell))
+    narrowest = [cell for cell in fit if library.macros[cell].box.width() == library.macros[chosen].box.width()]
+    return chosen, (f"tap cell {chosen}: of the {len(taps)} cells of CLASS CORE WELLTAP, {len(fit)} are one row high with an n tap in the "
+                    f"nwell and a p tap outside it, and {chosen} is the narrowest ({um(library.macros[chosen].box.width()):g} um)"
+                    + (f", first by name of {len(narrowest)} as narrow ({' '.join(narrowest)})" if len(narrowest) > 1 else "")
+                    + "; --tap names another")
 
 
 def row_cells(library, tap):
@@ -561,13 +852,13 @@ def check(library, kit, cells=None, tap=None, pairs="all", seed=1, count=1600, b
           folder=None, resume=None, pictures=None):
     options = {"count": count, "batch": batch, "jobs": jobs, "timeout": timeout, "folder": folder, "resume": resume}
     check_options(options)
-    tap = choose_tap(library, tap)
+    tap, chosen = choose_tap(library, kit, tap)
     rows, others = row_cells(library, tap)
     judged = sorted(set(cells or library.cells) & set(rows))
-    notes = []
+    notes = [Finding(NAME, tap, "", 0.0, 0.0, chosen, note=True)] if chosen else []
     if others:
         notes.append(Finding(NAME, tap, "", 0.0, 0.0, f"{len(others)} cells are not CLASS CORE one row high and take no part: "
-                             + " ".join(others[:10]) + (" ..." if len(others) > 10 else ""), note=True))
+                             + " ".join(others), note=True))
     if not judged:
         raise InputError(f"none of the cells to judge is a row cell of CLASS CORE as high as {tap}")
 
@@ -577,8 +868,9 @@ def check(library, kit, cells=None, tap=None, pairs="all", seed=1, count=1600, b
     if pairs == "sample":
         junctions = sample(junctions, seed, count)
     covered = {cell for junction in junctions for cell in junction[::2]}
-    array = Array(library, tap, kit.rule("nwell.2a", "allnwell"), kit.metals)
-    batches = [array.cells_batch(sorted(covered & set(judged)))]
+    array = Array(library, tap, kit.rule("nwell.2a", "allnwell"), kit.metals,
+                  {name: purposes["drawing"] for name, purposes in kit.gds.items() if "drawing" in purposes})
+    batches = [array.alone_batch(sorted((covered | {tap}) & set(rows))), array.cells_batch(sorted(covered & set(judged)))]
     batches += [array.junction_batch(f"foqa_abut_{index + 1:04d}", junctions[start:start + batch])
                 for index, start in enumerate(range(0, len(junctions), batch))]
     library_digest = {kind: hashlib.sha256(library.files[kind].read_bytes()).hexdigest() for kind in ("gds", "lef")}
@@ -597,13 +889,19 @@ def check(library, kit, cells=None, tap=None, pairs="all", seed=1, count=1600, b
 
     # Decks, then markers back to where they lie
     markers = run_batches(array, batches, folder, jobs, timeout, kit.root, say)
-    mapper = Mapper(array)
+    mapper = Mapper(array, judged)
     for each in batches:
         mapper.add_batch(each, markers[each.name])
+    found = sorted(mapper.settled(), key=lambda finding: (finding.cell, finding.layer, finding.x, finding.y, finding.message))
     if mapper.pictures:
         pictures = pictures or folder / "pictures"
         draw_pictures(array, mapper.pictures, pictures, kit)
-        kept_in += f", and a picture of each failing junction in {pictures}"
-    notes.append(Finding(NAME, tap, "", 0.0, 0.0, f"{coverage}, in {counted(len(batches) - 1, 'batch')} of rows between {tap} cells, after a batch "
-                         f"that places each of the {counted(len(batches[0].cells), 'cell')} judged over its own mirror; {kept_in}", note=True))
-    return sorted(mapper.findings.values(), key=lambda finding: (finding.cell, finding.layer, finding.x, finding.y, finding.message)) + notes
+        kept_in += f", and a picture of each failing junction, rail or cell in {pictures}"
+    notes.append(Finding(NAME, tap, "", 0.0, 0.0, f"{coverage}, in {counted(len(batches) - 2, 'batch')} of rows between {tap} cells, after a batch "
+                         f"that runs each of the {counted(len(batches[0].cells), 'cell')} alone beside a tap on either side and one that places each of the "
+                         f"{counted(len(batches[1].cells), 'cell')} judged over its own mirror; {kept_in}", note=True))
+    classes = collections.Counter(finding.group for finding in found)
+    if classes:
+        notes.append(Finding(NAME, tap, "", 0.0, 0.0, "findings by class: " + ", ".join(f"{classes[group]} {group}" for group in GROUPS if classes[group]),
+                             note=True))
+    return found + notes

@@ -156,8 +156,31 @@ def second_cut(cut, piece, first, layers, grid):
     for layer, distance in keep_off:
         allowed -= too_close(layers[layer] & local, size, distance)
 
-    corner = nearest_on_grid(allowed, first.bbox().p1, grid)
-    return None if corner is None else db.Point(corner.x + size // 2, corner.y + size // 2)
+    # The regions keep a sliver of 1 nm past an exact fit, so a corner they allow is held to the rules exactly.
+    for _ in range(TRIES):
+        corner = nearest_on_grid(allowed, first.bbox().p1, grid)
+        if corner is None:
+            return None
+        box = db.Box(corner.x, corner.y, corner.x + size, corner.y + size)
+        if fits_exactly(cut, box, piece, layers, keep_off):
+            return box.center()
+        allowed -= db.Region(db.Box(corner.x - grid // 2, corner.y - grid // 2, corner.x + grid // 2, corner.y + grid // 2))
+    return None
+
+
+TRIES = 8  # grid points that may fail the exact test before a cut is taken not to fit
+
+
+def fits_exactly(cut, box, piece, layers, keep_off):
+    """Whether a cut lies in the piece, inside both layers by their enclosures, and clear of what it keeps off."""
+    if not (db.Region(box) - db.Region(piece)).is_empty():
+        return False
+    for enclosure in (cut.lower, cut.upper):
+        material = layers[enclosure.layer]
+        if all(not (db.Region(box.enlarged(across, up)) - material).is_empty()
+               for across, up in ((enclosure.end, enclosure.every), (enclosure.every, enclosure.end))):
+            return False
+    return all(layers[layer].interacting(db.Region(box.enlarged(distance - 1, distance - 1))).is_empty() for layer, distance in keep_off)
 
 
 def single_cuts(name, layers, kinds, grid):

@@ -33,7 +33,7 @@ A cell with no signal pin (a fill or a tap) may lack Liberty, and the GDS may ho
 
 ## Report and exit code
 
-`-o FILE` writes one JSON document: the command, the inputs with their SHA-256, the notes, each check with its status (pass, fail or error), the cells it judged and its findings, and each check that did not run with its reason. A finding has its check, cell, layer, location in um, message and kind: a finding, or a note, which is reported and leaves the exit code as it is. The terminal gets a line per check and its first 20 findings and notes. The exit code is 0 with no findings, 1 with findings and 2 when a check could not run, which includes a crash inside a check.
+`-o FILE` writes one JSON document: the command, the inputs with their SHA-256, the notes, each check with its status (pass, fail or error), the cells it judged and its findings, and each check that did not run with its reason. A finding has its check, cell, layer, location in um, message and kind: a finding, or a note, which is reported and leaves the exit code as it is. abut's findings also carry a class (`alone`, `junction`, `rail` or `context`). The terminal gets a line per check and its first 20 findings and notes, and says how many it left out. An error that lists names or differences gives the first few and a count of the rest, and the report holds them all, under `error_details` for an input that stopped the run and under a check's `details` for one that stopped that check. The exit code is 0 with no findings, 1 with findings and 2 when a check could not run, which includes a crash inside a check.
 
 `--baseline FILE` takes an earlier report in which each finding to accept has a `reason` written beside it. Those findings no longer set the exit code, and the new report gives each its reason under `accepted`. Only new findings count. A baseline entry that no finding matches any more is listed under `baseline_unmatched` and printed, and a baseline that accepts a finding with no reason is refused with exit 2.
 
@@ -72,13 +72,19 @@ The library's relaxed values come from `--relaxed FILE`, or from `rules.toml` in
 
 Magic judges one cell at a time, and nothing in the usual flow builds the neighbours that a placer creates. `foqa abut --lib DIR --pairs all` builds them for any library and runs both of the kit's decks on the result: Magic's full DRC (`drc(full)`) and the kit's KLayout deck (`libs.tech/klayout/drc/sky130A_mr.drc`, one thread, front and back end).
 
-For N row cells there are N(2N+1) distinct left-right junctions over the flips R0 and MY, 210 for fo16's ten cells. A row holds pairs between taps (`tap A B tap C D tap ...`), so every diffusion lies within its own cell's width of a tap, and ends after the first junction past 200 um. The tested rows are stacked in alternating flips, each the neighbour of the next, with one mirrored row added below the first and one above the last, so that every cell meets a mirrored neighbour at its VPWR edge and at its VGND edge. Before the junctions, one batch places each cell over its own mirror between taps, because a cell whose n diffusion sits too near its VGND edge fails only against itself flipped (case S3 of the review). The tap cell is the library's one CLASS CORE WELLTAP cell, or `--tap`.
+For N row cells there are N(2N+1) distinct left-right junctions over the flips R0 and MY, 210 for fo16's ten cells. A row holds pairs between taps (`tap A B tap C D tap ...`), so every diffusion lies within its own cell's width of a tap, and ends after the first junction past 200 um. The tested rows are stacked in alternating flips, each the neighbour of the next, with one mirrored row added below the first and one above the last, so that every cell meets a mirrored neighbour at its VPWR edge and at its VGND edge. Before the junctions, one batch places each cell over its own mirror between taps, because a cell whose n diffusion sits too near its VGND edge fails only against itself flipped (case S3 of the review). The tap cell is the library's one CLASS CORE WELLTAP cell. A library with several takes the narrowest that is one row high and holds both an n tap in the nwell and a p tap outside it, the first by name among equals, and the report names it (on hd, sky130_fd_sc_hd__tap_1, the first by name of four such cells 0.46 um wide). `--tap` names another.
 
 The junctions are cut into batches of at most 1,600 (`--batch`), each written as its own GDS, read back and checked for its instance count and bounding box, and run in each deck as one process, side by side with `-j N`. Each tool log must end with the closing line that foqa's script prints last, and each run has a time-out (`--timeout`, seconds a batch). A miss of any of these stops the run with exit 2. `--folder` keeps the batches and tool logs, and `--resume FOLDER` skips the batches already done.
 
-Every marker is mapped back to the nearest seam between two cells or rail between two rows within nwell.2a (1.27 um, read from the kit), because Magic marks one side of a seam only. A finding names both cells, their flips, the deck and the rule, at a location in the junction's own frame: the left cell's left side at x = 0 and its bottom rail at y = 0, with the row read unflipped, so it is the same in every batch. A marker far from any seam is named by the cell it lies in. Cells are not run alone, because Magic's full rules flag the latch-up and nwell rules on any cell without a tap of its own. A PNG of each failing junction is written under `--pictures`.
+The first batch runs each cell alone beside a tap, twice: with the tap on its left (`tap A`) and on its right (`A tap`), as the other batches place it beside a tap, with every such pair 10 um from the next. Magic's full rules need the tap, because they flag the latch-up and nwell rules on any cell without one near it. A marker that lies inside the cell at the same place in both, within 5 nm in the cell's own frame, is the cell's own. It is reported once, as a finding of class `alone`. A marker that one side raises and the other does not, such as a diffusion too near the side where the tap stands, is left to the junction batches, which hold that junction too, and so is a marker across the seam or inside the tap.
+
+In the other batches, a marker that lies inside one cell is dropped when that cell raises a marker of the same deck and rule at the same place alone (within 5 nm). Inside means within the cell's outline on the site grid, or else within the drawn extent of one cell alone, since wells and large metal reach past the outline. Every other marker is mapped back to the nearest seam between two cells or rail between two rows within nwell.2a (1.27 um, read from the kit), because Magic marks one side of a seam only, as long as the two cells there hold it between their drawn extents. A marker is never filed against a pair that does not hold it. Such a finding (class `junction` at a seam, `rail` at a rail) names both cells, their flips, the deck and the rule, at a location in the junction's own frame: the left cell's left side at x = 0 and its bottom rail at y = 0, with the row read unflipped, so it is the same in every batch. A marker that no pair holds is named by the cell it lies in, as a marker in context (class `context`), with the neighbours of the first place it was seen and the number of places. A note gives the count of findings in each class, and a PNG of each failing junction, rail or cell is written under `--pictures`.
+
+A marker belongs to the cells whose shapes make it: those with a shape on the rule's layers (read from the rule's name, m5 or met5 for met5, diff/tap or difftap for both) within 5 nm of it, and for a spacing that one cell alone draws, the nearest other cell within the spacing that the deck's text gives, because Magic marks one side only. For Magic's rules on shapes that overlap between subcells, they are the cells whose cuts on one layer overlap another's in part. A seam or rail is named only when its two cells take in every cell that draws the marker, and a marker that several cells far apart draw is named by all of them, in context. On the kit's hd this matters, because its probe cells draw met5 and vias up to 1.26 um past their outline.
 
 `--pairs sample --seed N --count M` draws a fixed-seed sample and reports its coverage. `make test` runs every fo16 junction, which must be clean, and a sample of 1,600 of the kit's hd junctions (seed 1), which must run to the end. The kit's hd has 430 cells one row high, and so 370,230 junctions.
+
+Over the kit's hd, on the CI sample (seed 1, 1,600 junctions), abut gave 92 findings before these rules. 17 named the cells that make the marker, one of them a true junction fault (npc.2 between a311oi_1 R0 and and2_0 R0). 26 were met1 area markers that tapvgnd_1 and tapvgnd2_1 raise alone, filed against each neighbour in turn, and 49 were probe cells' markers pinned on pairs that can't raise them. With them, the same sample gives 66 findings: 4 alone (those met1 areas, once per deck and cell), 9 junction (the npc.2 fault, and met5 spacing between two probec_p_8 side by side), 16 rail and 37 in context, all but the npc.2 fault made by probe_p_8 and probec_p_8. A second sample (seed 20261220, 800 junctions) gives 61: 2 alone, 20 rail and 39 in context, every one of them again the tap cells' met1 area or the probe cells. `tests/cases/foqa/abut_hd_read.py` reads each finding against the decks' markers in the run's folder and the instances of its batch GDS: the cells that draw the rule's layer at the marker (or whose cuts overlap in part), the seam or rail, and the cells' own markers alone. Of a seeded sample of 12 findings (seed 1, at least two of each class), 12 name the right cells in the CI sample, and 11 in the second, where one Magic "Can't overlap those layers" marker could not be read (no cuts of two cells overlap in part there). Read whole, 64 of 66 and 59 of 61 findings name the right cells, and the rest are those Magic markers. No junction or rail finding names a pair that does not draw its marker. The runs took 2 min 13 s and 1 min 47 s with `-j 2` on 2 cores, at most 470 MB, of which the batch of cells alone took 22 s in Magic and 23 s in KLayout.
 
 On one core, a batch of 1,600 hd junctions (built by `tests/cases/foqa/decks_hd_batch.py`, run with `taskset -c 7` and `/usr/bin/time -v`) took 51 s in Magic with each cell placed as a cell and 95 s flattened, and 38 s in KLayout placed and 34 s flattened, using at most 0.6 GB. Magic gains nearly half from the hierarchy and KLayout nothing. At 89 s a batch, the 232 batches of all hd junctions need about 5.7 CPU-hours, about 43 minutes on 8 cores.
 
