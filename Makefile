@@ -6,6 +6,7 @@ PYTHON ?= python3
 JOBS ?= 2
 BUILD := build/fo16
 CORNERS := tt_025C_1v80 ss_100C_1v60
+FAST := ff_n40C_1v95
 
 CELLS := $(sort $(basename $(notdir $(wildcard fo16/sticks/*.stick))))
 CELL ?= $(CELLS)
@@ -16,7 +17,7 @@ NETLISTER ?= hdl21
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 STAGE := bin/stage
 
-.PHONY: all venv gds cdl lef mag maglef extract lib verilog views datasheet block bank-report foqa signoff pytest test clean
+.PHONY: all venv gds cdl lef mag maglef extract lib lib-ff verilog views datasheet block bank-report foqa signoff corners pytest test clean
 
 all: gds cdl lef maglef extract lib verilog
 
@@ -71,6 +72,10 @@ extract: gds cdl
 lib: extract lef .venv/tools/.installed
 	$(STAGE) characterisation timeout 1200 $(TOOLS) -m fo16.char $(foreach corner,$(CORNERS),--corner $(corner)) --jobs $(JOBS)
 
+# The fast corner, on the same extracted netlists; CI builds tt and ss alone
+lib-ff: extract lef .venv/tools/.installed
+	$(STAGE) characterisation-ff timeout 1200 $(TOOLS) -m fo16.char --corner $(FAST) --jobs $(JOBS)
+
 verilog: lib
 	$(TOOLS) -m fo16.char.verilog --lib $(BUILD)/lib/fo16__tt_025C_1v80.lib --out $(BUILD)/verilog
 
@@ -113,6 +118,11 @@ foqa: .venv/tools/.installed
 # Sign-off and tests, on what is built
 signoff:
 	$(STAGE) signoff timeout 2400 signoff run signoff/fo16.toml
+
+# Sign-off at tt, ss and ff, outside make test; its spec table goes to reports/fo16-ff.md
+corners: all block lib-ff
+	$(STAGE) signoff-ff timeout 3600 signoff run signoff/fo16-ff.toml
+	$(TOOLS) -m fo16.bench.spec_report --name fo16-ff
 
 pytest: .venv/tools/.installed
 	$(STAGE) pytest timeout 1500 $(TOOLS) -m pytest -q tests

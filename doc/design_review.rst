@@ -260,6 +260,11 @@ Once the bank routed, the core cells' rows were set from a simulation of the kit
      - major
      - The goal is 27.527 um2, eleven sites. They hold ten gates at the 0.43 um pitch: two first-stage fingers and eight second-stage fingers of 2.00 um p and 1.30 um n, the kit's 4.0 and 2.6 um in the first stage and 16.0 and 10.4 um in the second.
      - signoff's goals check on every run: fo16_buf_16 is 27.5264 um2.
+   * - V2
+     - ``make views`` copies every built Liberty into lib/, and fo16.toml's rebuilt entry took ``lib/*.lib``, so after one ``make corners`` the ff file would have no built twin in CI and every landing would fail.
+     - major
+     - fo16.toml's rebuilt entries name the tt and ss files. fo16-ff.toml includes fo16.toml and the ff limits, and holds the ff Liberty to its rebuilt twin as well.
+     - The rebuilt check in CI (36 items, tt and ss), and in the ``make corners`` run whose spec table is ``reports/fo16-ff.md`` (37 items, the ff Liberty among them; SIGNOFF PASS fo16-ff: 15 passed).
    * - V3
      - The bank's instance comparison accepted only fo16_tap_1 as an added instance, so the fo16_fill_4 and fo16_fill_1 fillers would fail ``make block``.
      - major

@@ -106,9 +106,11 @@ def test_bad_thresholds(case, words):
 
 # Written text
 
-def write(tmp_path, values="values.csv", lib="lib"):
+def write(tmp_path, values="values.csv", lib="lib", ff="fo16-ff.md"):
+    """The ss case Liberty stands in for the ff one, whose timing is only read."""
     out = tmp_path / "sheet.md"
-    code = datasheet.main(["--values", str(CASES / values), "--lib", str(CASES / lib), "--out", str(out)])
+    code = datasheet.main(["--values", str(CASES / values), "--lib", str(CASES / lib), "--out", str(out), "--ff", str(CASES / ff),
+                           "--ff-lib", str(CASES / "lib" / "fo16__ss_100C_1v60.lib")])
     return code, out.read_text() if out.exists() else ""
 
 
@@ -118,10 +120,11 @@ def test_written_text(tmp_path):
     lines = text.splitlines()
     assert "| tt, 1.80 V, 25 C | 1.041 | at most 1.17 | 0.752 | at least 0.63 | 0.289 |" in lines
     assert "| ss, 1.60 V, 100 C | 0.963 | at most 1.04 | 0.698 | at least 0.56 | 0.266 |" in lines
-    assert "| ff, 1.95 V, -40 C | not yet judged | at most 1.2675 |  | at least 0.6825 |  |" in lines
-    assert "Read from the Liberty files at 0.1 ns input slew and 10 fF." in lines
+    assert "| ff, 1.95 V, -40 C | 1.097 | at most 1.2675 | 0.799 | at least 0.6825 | 0.298 |" in lines
+    assert ("Read from the Liberty files at 0.1 ns input slew and 10 fF: tt and ss as built, and ff as committed in `lib/`, since "
+            "only `make corners` builds it.") in lines
     assert "| tt | 266.7 | 383.3 | 4.20 |" in lines
-    assert "| ss | 400.0 | 575.0 | 3.90 |" in lines
+    assert "| ss | 400.0 | 575.0 | 3.90 |" in lines and "| ff | 400.0 | 575.0 | 3.90 |" in lines
 
 
 @pytest.mark.parametrize("values, lib, words", [
@@ -132,5 +135,16 @@ def test_written_text(tmp_path):
 ])
 def test_nothing_written_on_error(tmp_path, capsys, values, lib, words):
     code, text = write(tmp_path, values, lib)
+    assert code == 1 and text == ""
+    assert words in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("ff, words", [
+    ("fo16-ff_no_vt_minus.md", "holds no schmitt_vt_minus_ff at ff"),
+    ("fo16-ff_not_a_number.md", "schmitt_hysteresis at ff is 'n/a', not a number"),
+    ("missing.md", "make corners writes it"),
+])
+def test_ff_run_missing_or_garbled(tmp_path, capsys, ff, words):
+    code, text = write(tmp_path, ff=ff)
     assert code == 1 and text == ""
     assert words in capsys.readouterr().err

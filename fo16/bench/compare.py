@@ -62,6 +62,12 @@ def figures(cells, name, pin, output, load):
         raise CompareError(f"{name}: a table from {pin} to {output} can't be read at {SLEW} ns and {load * 1e3:g} fF ({error})") from None
 
 
+def slower_edges(fast, slow, name, pin, output, load):
+    """The edges of an arc on which the first library's delay at SLEW and load is not shorter than the second's."""
+    first, second = figures(fast, name, pin, output, load), figures(slow, name, pin, output, load)
+    return [edge for edge in ("rise", "fall") if first[edge] >= second[edge]]
+
+
 def rows(ours, kit):
     lines = [f"At tt, {SLEW:g} ns input slew and 5 fF per unit of drive.", "",
              "| cell | load (fF) | rise (ps) | fall (ps) | rise plus fall energy (fJ) | A capacitance (fF) |", "|---|---|---|---|---|---|"]

@@ -6,6 +6,7 @@ import csv
 import sys
 from pathlib import Path
 
+from fo16.bench.spec_report import ReportError, spec_rows
 from fo16.char.verilog import LibertyError, parse
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -83,6 +84,16 @@ def thresholds(values):
     return found
 
 
+def ff_thresholds(report):
+    """(VT+, VT-, hysteresis) in V at ff, from the report of the fo16-ff run that make corners writes."""
+    rows = spec_rows(report)
+    wanted = ("schmitt_vt_plus_ff", "schmitt_vt_minus_ff", "schmitt_hysteresis")
+    lacking = [name for name in wanted if (name, "ff") not in rows]
+    if lacking:
+        raise ValueError(f"{report} holds no {' or '.join(lacking)} at ff")
+    return tuple(rows[name, "ff"] for name in wanted)
+
+
 def text(found, delays):
     lines = [
         "<!-- Written by fo16/bench/datasheet.py (make datasheet); the figures name the runs that made them. -->",
@@ -113,22 +124,23 @@ def text(found, delays):
         "|---|---|---|---|---|---|",
     ]
     for label, key, vdd in (("tt, 1.80 V, 25 C", "tt", 1.8), ("ss, 1.60 V, 100 C", "ss", 1.6), ("ff, 1.95 V, -40 C", "ff", 1.95)):
-        rising, falling, width = (f"{figure:.3f}" for figure in found[key]) if key in found else ("not yet judged", "", "")
+        rising, falling, width = (f"{figure:.3f}" for figure in found[key])
         lines.append(f"| {label} | {rising} | at most {0.65 * vdd:g} | {falling} | at least {0.35 * vdd:g} | {width} |")
     lines += [
         "",
         "The tt and ss rows are signoff's spec table (`build/signoff/fo16/spec/values.csv`) from `signoff run signoff/fo16.toml`, "
-        "on the netlist that `signoff extract` writes. The ff corner is judged by signoff through a configuration of its own, "
-        "which does not exist yet, and until then the ff row has no figures.",
+        "on the netlist that `signoff extract` writes. The ff row is the spec table of `signoff run signoff/fo16-ff.toml`, which "
+        "`make corners` runs and keeps in `reports/fo16-ff.md`.",
         "",
         "## Timing",
         "",
-        f"Read from the Liberty files at {SLEW:g} ns input slew and {LOAD * 1e3:g} fF.",
+        f"Read from the Liberty files at {SLEW:g} ns input slew and {LOAD * 1e3:g} fF: tt and ss as built, and ff as committed in "
+        "`lib/`, since only `make corners` builds it.",
         "",
         "| corner | delay rising (ps) | delay falling (ps) | input capacitance (fF) |",
         "|---|---|---|---|",
     ]
-    for label, key in (("tt", "tt"), ("ss", "ss")):
+    for label, key in (("tt", "tt"), ("ss", "ss"), ("ff", "ff")):
         figures = delays[key]
         lines.append(f"| {label} | {figures['rise']:.1f} | {figures['fall']:.1f} | {figures['capacitance']:.2f} |")
     lines += ["", "The delays include the time that A takes to pass from half the supply to the threshold, which grows with its slew.", ""]
@@ -140,11 +152,14 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "datasheets" / f"{CELL}.md")
     parser.add_argument("--values", type=Path, default=ROOT / "build" / "signoff" / "fo16" / "spec" / "values.csv")
     parser.add_argument("--lib", type=Path, default=ROOT / "build" / "fo16" / "lib")
+    parser.add_argument("--ff", type=Path, default=ROOT / "reports" / "fo16-ff.md", help="the report of the fo16-ff run")
+    parser.add_argument("--ff-lib", type=Path, default=ROOT / "lib" / "fo16__ff_n40C_1v95.lib")
     args = parser.parse_args(argv)
     try:
-        found = thresholds(args.values)
+        found = thresholds(args.values) | {"ff": ff_thresholds(args.ff)}
         delays = {key: timing(args.lib / f"fo16__{name}.lib") for key, name in (("tt", "tt_025C_1v80"), ("ss", "ss_100C_1v60"))}
-    except (OSError, ValueError) as error:
+        delays["ff"] = timing(args.ff_lib)
+    except (OSError, ValueError, ReportError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     args.out.parent.mkdir(parents=True, exist_ok=True)

@@ -37,6 +37,8 @@ def main(argv=None):
         netlists = {cell.name: args.extracted / f"{cell.name}.spice" for cell in chosen}
         results = characterise.characterise(chosen, found, netlists, args.work, args.jobs)
         texts = {corner.name: liberty.text(f"{args.library}__{corner.name}", corner, chosen, areas, results[corner.name]) for corner in found}
+        for corner in found:
+            liberty.check_corner(texts[corner.name], f"{args.library}__{corner.name}", corner)
     except (characterise.CharError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

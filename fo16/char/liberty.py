@@ -15,6 +15,37 @@ def row(values):
     return '"' + ", ".join(number(value) for value in values) + '"'
 
 
+def corner_fields(text):
+    """The library's name, default operating conditions, the conditions' own voltage and temperature, and
+    nom_voltage and nom_temperature, read from the Liberty text; a missing or garbled field raises ValueError."""
+    found = {}
+    patterns = {"library": r'^library \("([^"]+)"\)', "default": r'^\s*default_operating_conditions : "([^"]+)";',
+                "conditions": r'^\s*operating_conditions \("([^"]+)"\) \{', "voltage": r"^\s*voltage : (\S+);",
+                "temperature": r"^\s*temperature : (\S+);", "nom_voltage": r"^\s*nom_voltage : (\S+);",
+                "nom_temperature": r"^\s*nom_temperature : (\S+);"}
+    for key, pattern in patterns.items():
+        matches = re.findall(pattern, text, re.M)
+        if len(matches) != 1:
+            raise ValueError(f"{len(matches)} {key} fields, not one")
+        found[key] = matches[0]
+    for key in ("voltage", "temperature", "nom_voltage", "nom_temperature"):
+        try:
+            found[key] = float(found[key])
+        except ValueError:
+            raise ValueError(f"{key} is {found[key]!r}, not a number") from None
+    return found
+
+
+def check_corner(text, library, corner):
+    """The Liberty's name, operating conditions, voltages and temperatures must be those of the corner."""
+    found = corner_fields(text)
+    wanted = {"library": library, "default": corner.name, "conditions": corner.name, "voltage": corner.vdd, "temperature": corner.temp,
+              "nom_voltage": corner.vdd, "nom_temperature": corner.temp}
+    wrong = [f"{key} {found[key]!r} where {corner.name} gives {value!r}" for key, value in wanted.items() if found[key] != value]
+    if wrong:
+        raise ValueError(f"the Liberty of {library} has " + ", ".join(wrong))
+
+
 def lef_areas(text):
     """{macro: SIZE width times height} of a LEF."""
     found = {}

@@ -27,9 +27,11 @@ The project also needs `signoff`, the sign-off command installed on the machine.
 | `make maglef` | Magic `lef read` | `build/fo16/maglef/` |
 | `make extract` | `signoff extract` | `build/extracted/CELL.spice` |
 | `make lib` | `python -m fo16.char` (ngspice) | `build/fo16/lib/fo16__tt_025C_1v80.lib`, `fo16__ss_100C_1v60.lib` |
+| `make lib-ff` | `python -m fo16.char --corner ff_n40C_1v95` | `build/fo16/lib/fo16__ff_n40C_1v95.lib` |
 | `make verilog` | `python -m fo16.char.verilog`, from the tt Liberty | `build/fo16/verilog/` |
 | `make views` | copies the built views | `lef/`, `lib/`, `verilog/`, `cdl/` |
 | `make datasheet` | `python -m fo16.bench.datasheet`, after `make signoff` | `doc/datasheets/fo16_schmitt_2.md` |
+| `make corners` | `make`, `make block` and `make lib-ff`, then `signoff run signoff/fo16-ff.toml` and `python -m fo16.bench.spec_report` | `build/signoff/fo16-ff/report.json`, `reports/fo16-ff.md` |
 | `make block` | OpenROAD-flow-scripts on `block/bank.v`, then `python -m fo16.block.instances` | `build/block/6_final.odb`, `6_final.gds` |
 | `make bank-report` | `python -m fo16.block.report`, after `make block` | `reports/bank.md` |
 | `make signoff` | `signoff run signoff/fo16.toml` | `build/signoff/fo16/report.json` |
@@ -38,6 +40,8 @@ The project also needs `signoff`, the sign-off command installed on the machine.
 `make signoff` judges what is already built, so it follows `make`. `JOBS=N` sets how many ngspice runs go side by side (2 by default). `CELL=fo16_inv_4` limits the layout, schematic and abstract steps to one cell. Each of these steps still rewrites its library file (`fo16.gds`, `fo16.cdl` with `fo16.spice`, `fo16.lef`) from the files of every cell, and the result is byte-equal to what a whole build writes from the same cell files. The other cells must have been built once before, since a missing or unreadable file of another cell stops the build. A failed abstract step also removes `fo16.lef`, because Magic has already rewritten the cell's own LEF by then.
 
 The LEF, Liberty, Verilog and CDL views are also committed in `lef/`, `lib/`, `verilog/` and `cdl/`, each with a first line that names its generator. signoff's rebuilt check holds them equal to the ones just built, so after a change that moves them, run `make` and `make views` and commit the result.
+
+CI builds and judges tt and ss. The ff corner (ff, 1.95 V, -40 C) is judged by `make corners`, which characterises it on the same extracted netlists and runs `signoff run signoff/fo16-ff.toml` whole, failing when it fails. That configuration includes `signoff/fo16.toml` and the locked ff limits, so its verdict covers the same cells, benches, views and faults at three corners, and it holds the committed ff Liberty to its rebuilt twin. `signoff/fo16.toml` names the tt and ss Liberty files alone, because CI builds no ff file. After a change that moves the ff tables, run `make lib-ff views`, commit `lib/fo16__ff_n40C_1v95.lib`, then run `make corners` and commit `reports/fo16-ff.md`, the run's verdict and spec table, which the datasheet reads.
 
 The schematics in `fo16/schematics/cells.py` are turned into Hdl21 modules on the sky130-hdl21 transistors, which are subcircuit calls to `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`. sky130-hdl21 7.0.0 gives its diodes as D elements with the parameters `area` and `pj`, which the kit's diode subcircuits don't take, so `fo16/schematics/hdl21_netlist.py` declares `sky130_fd_pr__diode_pd2nw_05v5` and `sky130_fd_pr__diode_pw2nd_05v5` as Hdl21 external modules of its own, with the kit's ports (anode, cathode) and parameters (`area` in um2, `perim` in um). The netlist is written from the elaborated module, because Hdl21 7.0.0 writes no CDL and its SPICE gives W and L with unit suffixes and every model parameter. CI runs the Hdl21 netlister, and each netlist's first line says so. `make NETLISTER=plain` runs the plain Python netlister instead, which writes the same CDL from the same descriptions without the venv.
 
@@ -79,7 +83,7 @@ fo16_buf_16's output is labelled at the middle of the li1 that joins its four ou
 
 fo16_esddiode_2 puts a rail diode on a pad-side net: a p+ junction in the nwell from DIODE to VPB (`sky130_fd_pr__diode_pd2nw_05v5`) and an n+ junction in the pwell from VNB to DIODE (`sky130_fd_pr__diode_pw2nd_05v5`). Each junction is 1.57 by 1.275 um (2.00 um2, 5.69 um of perimeter) under areaid.diode (81/23), without which Magic makes no diode, with twelve licons under one li1 plate that joins both junctions as the DIODE pin. The cell has no taps of its own, like every fo16 cell but the tap. The diode bench (`benches/esd.sp`) forces 1 mA into DIODE and then draws it out, and holds DIODE at each rail for the leakage. In the spec table of `signoff run signoff/fo16.toml`, DIODE clamps 0.941 V above VPWR and 0.865 V below VGND at tt, and 0.767 and 0.757 V at ss, and leaks 0.0018 nA at tt and 0.027 nA at ss. A DC sweep of DIODE's voltage (`python -m fo16.bench.esd`) is the second method, and agrees to the millivolt. The Liberty gives DIODE's capacitance (charge over swing, 4.5 fF at tt) and its leakage in each state, and its Verilog model has no logic. The LEF's ANTENNADIFFAREA and ANTENNAGATEAREA are those that Magic writes, 4.0035 and 2.00175 um2.
 
-fo16_schmitt_2 is the receiver: a six-transistor Schmitt trigger and an output inverter, with thresholds at 0.58 and 0.42 of the supply at tt in the spec table of `signoff run signoff/fo16.toml`. It also takes twelve sites, because its two feedback drains are strapped across the cell to the far rail at opposite ends, and the output inverter then needs a diffusion run of its own. Its thresholds are rows of the locked specification, measured by `benches/schmitt.sp` in signoff's spec check at tt and ss. The ff corner is not judged until its own configuration exists. Its datasheet is `doc/datasheets/fo16_schmitt_2.md`, written by `make datasheet` after `make signoff`.
+fo16_schmitt_2 is the receiver: a six-transistor Schmitt trigger and an output inverter, with thresholds at 0.58 and 0.42 of the supply at tt in the spec table of `signoff run signoff/fo16.toml`. It also takes twelve sites, because its two feedback drains are strapped across the cell to the far rail at opposite ends, and the output inverter then needs a diffusion run of its own. Its thresholds are rows of the locked specification, measured by `benches/schmitt.sp` in signoff's spec check at tt and ss. The ff corner has rows of its own, judged by `make corners`. Its datasheet is `doc/datasheets/fo16_schmitt_2.md`, written by `make datasheet` after `make signoff` from both runs' spec tables.
 
 Every signal pin gives a router two or more landing points on the routing tracks, with room to leave the cell on met1, as "Stick diagrams" sets out. `python -m fo16.layout.access build/fo16/gds/CELL.gds` lists them, and with `--mcons` it also counts the mcons on each li1 to met1 connection against the most that fit.
 

@@ -4,11 +4,12 @@ fo16's Liberty comes from our own ngspice runs on the netlists that `signoff ext
 
 ```
 make lib        # build/fo16/lib/fo16__tt_025C_1v80.lib and fo16__ss_100C_1v60.lib
+make lib-ff     # build/fo16/lib/fo16__ff_n40C_1v95.lib, outside CI
 make verilog    # build/fo16/verilog/CELL.v and fo16.v, from the tt Liberty
 make views      # copies lef/, lib/, verilog/ and cdl/ into the committed folders
 ```
 
-The characteriser is `fo16/char` (`python -m fo16.char --corner tt_025C_1v80 --corner ss_100C_1v60 --jobs 2`). A corner is named as the kit names its Liberty files, and the name gives the process, temperature and supply. Each cell's ports, directions and Liberty functions come from `fo16/schematics/cells.py`.
+The characteriser is `fo16/char` (`python -m fo16.char --corner tt_025C_1v80 --corner ss_100C_1v60 --jobs 2`). A corner is named as the kit names its Liberty files, and the name gives the process, temperature and supply. Each Liberty is read back before it is written, and its name, operating conditions, voltage and temperature must be those of its corner. Each cell's ports, directions and Liberty functions come from `fo16/schematics/cells.py`.
 
 ## Conventions
 

@@ -22,17 +22,18 @@ VT+ is the level of A at which X rises through half the supply while A rises slo
 |---|---|---|---|---|---|
 | tt, 1.80 V, 25 C | 1.042 | at most 1.17 | 0.751 | at least 0.63 | 0.291 |
 | ss, 1.60 V, 100 C | 0.960 | at most 1.04 | 0.699 | at least 0.56 | 0.261 |
-| ff, 1.95 V, -40 C | not yet judged | at most 1.2675 |  | at least 0.6825 |  |
+| ff, 1.95 V, -40 C | 1.101 | at most 1.2675 | 0.796 | at least 0.6825 | 0.304 |
 
-The tt and ss rows are signoff's spec table (`build/signoff/fo16/spec/values.csv`) from `signoff run signoff/fo16.toml`, on the netlist that `signoff extract` writes. The ff corner is judged by signoff through a configuration of its own, which does not exist yet, and until then the ff row has no figures.
+The tt and ss rows are signoff's spec table (`build/signoff/fo16/spec/values.csv`) from `signoff run signoff/fo16.toml`, on the netlist that `signoff extract` writes. The ff row is the spec table of `signoff run signoff/fo16-ff.toml`, which `make corners` runs and keeps in `reports/fo16-ff.md`.
 
 ## Timing
 
-Read from the Liberty files at 0.1 ns input slew and 10 fF.
+Read from the Liberty files at 0.1 ns input slew and 10 fF: tt and ss as built, and ff as committed in `lib/`, since only `make corners` builds it.
 
 | corner | delay rising (ps) | delay falling (ps) | input capacitance (fF) |
 |---|---|---|---|
 | tt | 188.6 | 245.3 | 8.25 |
 | ss | 257.4 | 325.3 | 8.11 |
+| ff | 154.1 | 206.8 | 8.37 |
 
 The delays include the time that A takes to pass from half the supply to the threshold, which grows with its slew.
