@@ -17,7 +17,7 @@ NETLISTER ?= hdl21
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 STAGE := bin/stage
 
-.PHONY: all venv gds cdl lef mag maglef extract lib lib-ff verilog views datasheet block bank-report foqa signoff corners pytest test clean
+.PHONY: all venv gds cdl lef mag maglef extract lib lib-ff verilog views datasheet block bank-report vs-hd foqa signoff corners pytest test clean
 
 all: gds cdl lef maglef extract lib verilog
 
@@ -108,6 +108,16 @@ block: .venv/tools/.installed
 # reports/bank.md, from the last make block
 bank-report: .venv/tools/.installed
 	$(TOOLS) -m fo16.block.report
+
+# fo16 beside the kit's hd: pin access by foqa pins on both, and one point of hd's tables simulated again
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+vs-hd: .venv/tools/.installed
+	mkdir -p build/versus
+	signoff extract signoff/fo16.toml sky130_fd_sc_hd__inv_4
+	.venv/tools/bin/foqa pins --lib $(BUILD) -o build/versus/pins_fo16.json > /dev/null
+	.venv/tools/bin/foqa pins --lib $(HD) -o build/versus/pins_hd.json > /dev/null || test $$? -eq 1
+	$(TOOLS) -m fo16.bench.kit_sim > build/versus/kit_sim.txt || test $$? -eq 1
+	$(TOOLS) -m fo16.bench.versus --pins-fo16 build/versus/pins_fo16.json --pins-hd build/versus/pins_hd.json --sim build/versus/kit_sim.txt
 
 # Every foqa check on fo16, abut on all of its junctions; it must find nothing. The kit's hd gets its run in pytest.
 foqa: .venv/tools/.installed

@@ -34,6 +34,7 @@ The project also needs `signoff`, the sign-off command installed on the machine.
 | `make corners` | `make`, `make block` and `make lib-ff`, then `signoff run signoff/fo16-ff.toml` and `python -m fo16.bench.spec_report` | `build/signoff/fo16-ff/report.json`, `reports/fo16-ff.md` |
 | `make block` | OpenROAD-flow-scripts on `block/bank.v`, then `python -m fo16.block.instances` | `build/block/6_final.odb`, `6_final.gds` |
 | `make bank-report` | `python -m fo16.block.report`, after `make block` | `reports/bank.md` |
+| `make vs-hd` | `foqa pins` on fo16 and hd, `python -m fo16.bench.kit_sim` and `python -m fo16.bench.versus`, after `make` | `reports/fo16_vs_hd.md` |
 | `make signoff` | `signoff run signoff/fo16.toml` | `build/signoff/fo16/report.json` |
 | `make pytest` | pytest | |
 
@@ -64,7 +65,7 @@ The areas are the lvs figures of `signoff run signoff/fo16.toml` in CI, and sign
 
 fo16_ebufn_8 is not a stacked tri-state driver like the kit's ebufn_8. A NAND of A and TE drives the output pfet and a NOR of A and TE_B the output nfet, so each output device stands alone: 4.0 um of pfet and 2.2 um of nfet, which drive about as hard as the kit's two stacks of 8 and 5.2 um. It has three diffusion runs, each with its own finger widths: the output stage (2.00 um p, 1.10 um n), the NAND (1.00 and 0.75 um) and the NOR with the enable inverter (2.00 and 0.65 um). Two tight breaks between them fit the cell in ten sites, 5% under the kit's area. The output's n fingers stay at 1.10 um, so that the NOR's output can be carried over them on poly to its contact beside the output strap. The A gates of the NAND and the NOR face each other across a break, so one pair of poly contacts in the break feeds both.
 
-The table below is printed by `python -m fo16.bench.compare`, which reads the committed `lib/fo16__tt_025C_1v80.lib` and the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` at tt, 0.1 ns input slew and 5 fF per unit of drive, with bilinear interpolation. fo16's tables come from netlists extracted with wire resistance (`parasitics = "rc"`), and "Characterisation" sets them beside the same layouts extracted with capacitance only.
+`reports/fo16_vs_hd.md` (`make vs-hd`) sets every fo16 cell beside its nearest hd cell at tt and ss, with area, delay, slew, energy, input capacitance, leakage and pin access, and one point of hd's own tables simulated again. The table below is printed by `python -m fo16.bench.compare`, which reads the committed `lib/fo16__tt_025C_1v80.lib` and the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` at tt, 0.1 ns input slew and 5 fF per unit of drive, with bilinear interpolation. fo16's tables come from netlists extracted with wire resistance (`parasitics = "rc"`), and "Characterisation" sets them beside the same layouts extracted with capacitance only.
 
 | cell | load (fF) | rise (ps) | fall (ps) | rise plus fall energy (fJ) | A capacitance (fF) |
 |---|---|---|---|---|---|
