@@ -17,7 +17,7 @@ NETLISTER ?= hdl21
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 STAGE := bin/stage
 
-.PHONY: all venv gds cdl lef mag maglef extract lib lib-ff verilog views datasheet block bank-report vs-hd foqa signoff corners pytest test clean
+.PHONY: all venv gds cdl lef mag maglef extract lib lib-ff verilog views datasheet block bank-report vs-hd foqa hd-report signoff corners pytest test clean
 
 all: gds cdl lef maglef extract lib verilog
 
@@ -119,11 +119,31 @@ vs-hd: .venv/tools/.installed
 	$(TOOLS) -m fo16.bench.kit_sim > build/versus/kit_sim.txt || test $$? -eq 1
 	$(TOOLS) -m fo16.bench.versus --pins-fo16 build/versus/pins_fo16.json --pins-hd build/versus/pins_hd.json --sim build/versus/kit_sim.txt
 
-# Every foqa check on fo16, abut on all of its junctions; it must find nothing. The kit's hd gets its run in pytest.
+# Every foqa check on fo16, abut on all of its junctions; it must find nothing. The kit's hd gets a fixed sample in
+# pytest, and its whole run in hd-report.
 foqa: .venv/tools/.installed
 	rm -rf build/foqa && mkdir -p build/foqa
 	$(STAGE) foqa timeout 900 .venv/tools/bin/foqa check --pdk $(PDK_ROOT)/sky130A --lib $(BUILD) -j $(JOBS) --folder build/foqa/abut \
 		-o build/foqa/fo16.json
+
+# foqa over the kit's hd, abut on every junction, outside make test: about three hours on 2 cores. A run that stopped
+# goes on from its batches with the same command; reports/sky130_fd_sc_hd.md is written from its JSON and the labels
+# of the sampled records (python -m foqa.summary ... --list prints the sample to label).
+HD_RUN := build/hd
+HD_CHECK := .venv/tools/bin/foqa check --lib $(HD) --pairs all -j $(JOBS) -o $(HD_RUN)/hd.json
+hd-report: .venv/tools/.installed
+	mkdir -p $(HD_RUN)
+	if [ -f $(HD_RUN)/abut/plan.json ]; then \
+		echo "command: $(HD_CHECK) --resume $(HD_RUN)/abut" >> $(HD_RUN)/run.txt; \
+		/usr/bin/time -v -o $(HD_RUN)/time.txt $(HD_CHECK) --resume $(HD_RUN)/abut || test $$? -eq 1; \
+	else \
+		{ echo "command: $(HD_CHECK) --folder $(HD_RUN)/abut"; echo "commit: $$(git rev-parse HEAD)$$(git status --porcelain foqa | grep -q . && echo ', with foqa changed')"; \
+		  echo "machine: $$(nproc) cores, $$(grep -m1 'model name' /proc/cpuinfo | cut -d: -f2 | xargs), $$(free -g | awk '/Mem/ {print $$2}') GB, $$(uname -sr)"; \
+		  echo "started: $$(date -u +%FT%TZ)"; } > $(HD_RUN)/run.txt; \
+		/usr/bin/time -v -o $(HD_RUN)/time.txt $(HD_CHECK) --folder $(HD_RUN)/abut || test $$? -eq 1; \
+	fi
+	$(TOOLS) -m foqa.summary --report $(HD_RUN)/hd.json --run $(HD_RUN)/run.txt --time $(HD_RUN)/time.txt \
+		--labels reports/sky130_fd_sc_hd.labels.toml --name sky130_fd_sc_hd -o reports/sky130_fd_sc_hd.md
 
 # Sign-off and tests, on what is built
 signoff:

@@ -240,6 +240,21 @@ Once the bank routed, the core cells' rows were set from a simulation of the kit
      - Severity
      - Fix
      - Covered by
+   * - P1
+     - lefgds gave 5,767 findings on hd. 5,717 were pins lying wholly on the drawn metal of their own labelled net, flagged because hd marks each pin with one 0.17 um li1.pin square at its label.
+     - major
+     - A LEF pin rectangle is judged against the drawn metal of its own net, traced from its labels through the technology LEF's cuts down to poly, and against the library's own pin-shape convention, read from the majority of its cells and named in one note. hd's marks are that note; fo16 is held to its shapes covering each pin rectangle.
+     - ``tests/test_foqa_hd.py``: PIN Y of sky130_fd_sc_hd__inv_4 shifted 0.05 um off its li1 on a copy of hd. ``tests/test_foqa_lefgds.py``: a trace through mcon, licon and poly; a pin one grid step off its metal and one on another net's; the convention at 6 and at 4 of 10 cells, and a tie; the lefgds_pin_shift fault. The hd run in ``tests/test_foqa_check.py`` (no pin off its net's metal, three pins without a mark), and the read sample of the hd report.
+   * - P2
+     - All 13 off-grid points that grid reported on hd lie on text, label and pin-marker layers (64/5, 64/59, 68/5, 122/16).
+     - minor
+     - Off-grid points on layers that make no mask are notes; mask layers, widths and heights stay findings.
+     - ``tests/test_foqa.py``: a text on 67/5 and boxes on 68/16 and 122/16 off the grid are notes, and the same box on li1 a finding; grid_width. The hd run in ``tests/test_foqa_check.py`` (the three isowell cells 5.44 um tall stay findings, 13 notes), and the read sample of the hd report.
+   * - P3
+     - None of the 155 wells findings on hd raised an nsdm, psdm or nwell marker with the side abutted to inv_1, tap_1 or its own mirror, while a 0.10 um gap did.
+     - major
+     - A side whose heights differ from the common ones is set beside a cell at the common heights and beside its own mirror, and checked there with the width and spacing rules of the kit's KLayout deck (nwell.1, nwell.2a, nsdm and psdm) and nsdm over psdm on diffusion. A marker at the side is a finding; differing heights alone are a note.
+     - wells_notch (nwell.2a beside the mirror). ``tests/test_foqa_hd.py``: a notch in the nwell of sky130_fd_sc_hd__inv_4 on a copy of hd. ``tests/test_foqa_wells.py``: a notch and a step back from each side 1.265 and 1.275 um deep, and a notch 0.63 um deep caught beside the mirror. The hd run in ``tests/test_foqa_check.py`` (155 notes, no finding).
    * - P4
      - 49 of 92 abut findings in the hd sample named pairs that can't raise the marker (probe cells' met5 and via markers), and 26 were tapvgnd met1 area markers that the cell raises alone, filed against each neighbour in turn. A met1 square planted in fo16_inv_4 gave 27 findings under five pairs.
      - major

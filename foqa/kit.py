@@ -53,6 +53,21 @@ class Kit:
             raise InputError(f"{self.magic_tech}: the rule {' '.join((name, *layers))} has {len(found)} values, not one")
         return found.pop()
 
+    def deck_rule(self, layer, kind):
+        """(value in nm, rule name) of a layer's width or space rule in the kit's KLayout deck, in the periphery, as
+        in `nsdm.outside(areaid_ce).width(0.38, euclidian).output("nsdm.2", ...)`."""
+        deck = self.root / "libs.tech" / "klayout" / "drc" / f"{self.root.name}_mr.drc"
+        try:
+            text = deck.read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise InputError(f"cannot read the KLayout deck {deck} ({error.__class__.__name__})") from None
+        pattern = (rf"^\s*(?:not_sram_)?{re.escape(layer)}(?:\.(?:not|outside)\(areaid_ce\))?\.{kind}\(([\d.]+), euclidian\)"
+                   rf'\.output\("([\w.]+)"')
+        found = {(nm(value), name) for value, name in re.findall(pattern, text, re.M)}
+        if len(found) != 1:
+            raise InputError(f"{deck}: the {kind} rule of {layer} has {len(found)} readable statements, not one")
+        return found.pop()
+
     @property
     def metals(self):
         return [name for name, kind in self.layers.items() if kind == "ROUTING"]

@@ -12,7 +12,6 @@ from foqa_support import copy_library, edit_macro, foqa
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "foqa"
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A"
-HD = KIT / "libs.ref" / "sky130_fd_sc_hd"
 
 
 @pytest.fixture
@@ -193,19 +192,24 @@ def test_gds_point_against_the_grid(capsys, library):
     cell.shapes(layout.layer(67, 20)).insert(db.Box(1000, 2000, 1200, 2200))
     layout.write(str(gds))
     code, printed = foqa(capsys, "grid", "--lib", str(library), "fo16_inv_4")
-    assert code == 1 and "GDS point (1.001, 1.0) is off the 0.005 um grid" in printed
+    assert code == 1 and "GDS point at (1.001, 1.0) is off the 0.005 um grid" in printed
     assert "(1.0, 2.0)" not in printed
 
 
-# The kit's own library runs to the end
-
-@pytest.mark.parametrize("check", ["lefgds", "grid"])
-def test_kit_library_runs_to_the_end(capsys, tmp_path, check):
-    code, printed = foqa(capsys, check, "--lib", str(HD), "-o", str(tmp_path / "hd.json"))
-    assert code in (0, 1), printed
-    report = json.loads((tmp_path / "hd.json").read_text())
-    assert len(report["checks"][0]["cells"]) == 437
-    assert any("9 cells with no signal pin have no Liberty" in note for note in report["notes"])
+@pytest.mark.parametrize("pair, text, kind", [
+    ((67, 5), True, "text"), ((68, 16), False, "pin or label shape"), ((122, 16), False, "pin or label shape")])
+def test_off_grid_name_or_marker_is_a_note(capsys, library, pair, text, kind):
+    """A label, or a shape on a pin-marker layer, goes to no mask, so one off the grid is a note. The test above has the
+    same shape on li1 as a finding."""
+    gds = library / "gds" / "fo16.gds"
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell("fo16_inv_4")
+    shapes = cell.shapes(layout.layer(*pair))
+    shapes.insert(db.Text("A", db.Trans(1001, 1000))) if text else shapes.insert(db.Box(1001, 1000, 1200, 1200))
+    layout.write(str(gds))
+    code, printed = foqa(capsys, "grid", "--lib", str(library), "fo16_inv_4")
+    assert code == 0 and f"note: fo16_inv_4 {pair[0]}/{pair[1]} at (1.001, 1): GDS {kind} at (1.001, 1.0) is off the 0.005 um grid, on no mask" in printed
 
 
 # A baseline accepts earlier findings, each with its reason

@@ -16,7 +16,6 @@ from foqa_support import copy_library, foqa
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "foqa"
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A"
-HD = KIT / "libs.ref" / "sky130_fd_sc_hd"
 HOST = "fo16_tie_1"  # the cell that the drawn cases go beside
 FIRST_CASE = 20.0  # um; the cases sit 3 um apart from here on, well clear of the cell
 CASE_PITCH = 3.0
@@ -180,15 +179,3 @@ def test_kit_without_the_via_size(tmp_path):
     (tmp_path / "nokit.tech").write_text(text)
     with pytest.raises(InputError, match="no squares-grid line under 'layer VIA1'"):
         contacts.cuts(dataclasses.replace(kit, magic_tech=tmp_path / "nokit.tech"), True)
-
-
-# The kit's own library
-
-def test_kit_library_runs_to_the_end(capsys, tmp_path):
-    code, printed = foqa(capsys, "contacts", "--lib", str(HD), "-o", str(tmp_path / "hd.json"))
-    assert code in (0, 1), printed
-    report = json.loads((tmp_path / "hd.json").read_text())
-    assert len(report["checks"][0]["cells"]) == 437
-    ebufn_8 = [finding for finding in report["checks"][0]["findings"] if finding["cell"] == "sky130_fd_sc_hd__ebufn_8"
-               and finding["message"].startswith("single licon from diff to li1")]
-    assert any(finding["kind"] == "finding" for finding in ebufn_8) and any(finding["kind"] == "note" for finding in ebufn_8)

@@ -70,13 +70,60 @@ def test_clean_library_passes(capsys, library, tmp_path):
 
 @pytest.mark.parametrize("side, depth, found", [("left", 0, None), ("left", 5, 0), ("left", 500, 0), ("right", 0, None), ("right", 5, 1.38)])
 def test_nwell_notch(capsys, library, side, depth, found):
-    """nwell pulled back from one side over 3.0 to 3.5 um: to the side itself, or past it into the cell."""
+    """nwell pulled back from one side over 3.0 to 3.5 um: to the side itself, or past it into the cell. Past it, the
+    nwell left below the notch is 0.71 um tall where it meets the side, under nwell.1, and the notch itself 0.5 um, under
+    nwell.2a, beside either neighbour."""
     with drawn(library, "fo16_inv_4") as (layout, cell):
         cut(layout, cell, NWELL, db.Box(-1000, 3000, depth, 3500) if side == "left" else db.Box(1380 - depth, 3000, 3000, 3500))
     code, printed = foqa(capsys, "wells", "--lib", str(library), "fo16_inv_4")
     assert code == (0 if found is None else 1), printed
-    assert found is None or (f"fo16_inv_4 nwell at ({found:g}, 3): nwell is missing from the {side} side over 3 to 3.5 um (nwell meets "
-                             f"the side over 2.29 to 3, 3.5 to 5.44 um, the library's common heights are 2.29 to 5.44 um)") in printed
+    differs = (f"nwell is missing from the {side} side over 3 to 3.5 um (nwell meets the side over 2.29 to 3, 3.5 to 5.44 um, "
+               "the library's common heights are 2.29 to 5.44 um)")
+    for what in ("a cell at the library's common heights", "its own mirror"):
+        assert found is None or (f"fo16_inv_4 nwell at ({found:g}, 2.29): beside {what}, the {side} side breaks nwell.1 of 0.84 um "
+                                 f"over 2.29 to 3 um: {differs}") in printed
+        assert found is None or (f"fo16_inv_4 nwell at ({found:g}, 3): beside {what}, the {side} side breaks nwell.2a of 1.27 um "
+                                 f"over 3 to 3.5 um: {differs}") in printed
+
+
+# A notch into the side and a step back from it, one grid step either side of nwell.2a (1.27 um): fo16_buf_16 is
+# 5.06 um wide, so a pull-back of 1.275 um leaves its nwell whole inside the cell. The notch is 1.3 um tall, clear of
+# nwell.2a between its own top and bottom, and leaves 0.91 and 1.13 um of nwell at the side, clear of nwell.1.
+
+def pulled_back(library, side, depth, low, high):
+    with drawn(library, "fo16_buf_16") as (layout, cell):
+        cut(layout, cell, NWELL, db.Box(-1000, low, depth, high) if side == "left" else db.Box(5060 - depth, low, 6060, high))
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("shape, low, high", [("notch", 3200, 4500), ("step", 3900, 7000)])
+@pytest.mark.parametrize("depth, found", [(1265, True), (1275, False)])
+def test_pull_back_either_side_of_the_spacing_rule(capsys, library, side, shape, low, high, depth, found):
+    """Beside a cell at the common heights the pull-back is a gap of its own depth; beside the cell's own mirror, of twice
+    that, so only the neighbour at the common heights breaks nwell.2a at 1.265 um, and at 1.275 um the side is a note."""
+    pulled_back(library, side, depth, low, high)
+    code, printed = foqa(capsys, "wells", "--lib", str(library), "fo16_buf_16")
+    x = 0 if side == "left" else 5.06
+    top = "4.5" if shape == "notch" else "5.44"
+    differs = (f"nwell is missing from the {side} side over {low / 1000:g} to {top} um (nwell meets the side over "
+               + ("2.29 to 3.2, 4.5 to 5.44 um" if shape == "notch" else "2.29 to 3.9 um") + ", the library's common heights are 2.29 to 5.44 um)")
+    if found:
+        assert code == 1 and "wells: fail, 1 findings in 1 cells" in printed, printed
+        assert f"fo16_buf_16 nwell at ({x:g}, " in printed and f"beside a cell at the library's common heights, the {side} side breaks nwell.2a of 1.27 um" in printed
+        assert differs in printed and "beside its own mirror" not in printed
+    else:
+        assert code == 0 and "wells: pass, 0 findings in 1 cells, 3 notes" in printed, printed
+        assert (f"note: fo16_buf_16 nwell at ({x:g}, {low / 1000:g}): {differs}; beside a cell at the common heights and beside its own "
+                "mirror it breaks no width, spacing or overlap rule") in printed
+
+
+def test_pull_back_under_the_rule_beside_the_mirror(capsys, library):
+    """A notch 0.63 um deep is a gap of 1.26 um beside the cell's own mirror, so both neighbours break nwell.2a."""
+    pulled_back(library, "left", 630, 3200, 4500)
+    code, printed = foqa(capsys, "wells", "--lib", str(library), "fo16_buf_16")
+    assert code == 1 and "wells: fail, 2 findings in 1 cells" in printed, printed
+    for what in ("a cell at the library's common heights", "its own mirror"):
+        assert f"fo16_buf_16 nwell at (0, 3.2): beside {what}, the left side breaks nwell.2a of 1.27 um over 3.2 to 4.5 um" in printed
 
 
 def test_implant_step_and_extra(capsys, library):
@@ -85,9 +132,11 @@ def test_implant_step_and_extra(capsys, library):
         add(layout, cell, NSDM, db.Box(0, 2410, 100, 2600))
     code, printed = foqa(capsys, "wells", "--lib", str(library), "fo16_buf_8")
     assert code == 1
-    assert ("fo16_buf_8 psdm at (2.76, 2.41): psdm is missing from the right side over 2.41 to 2.6 um (psdm meets the side over "
+    assert ("fo16_buf_8 psdm at (2.76, 2.41): beside its own mirror, the right side breaks psdm.1 of 0.38 um over 2.41 to 2.6 um: "
+            "psdm is missing from the right side over 2.41 to 2.6 um (psdm meets the side over "
             "2.6 to 5.44 um, the library's common heights are 2.41 to 5.44 um)") in printed
-    assert ("fo16_buf_8 nsdm at (0, 2.41): nsdm meets the left side over 2.41 to 2.6 um, beyond the library's common heights "
+    assert ("fo16_buf_8 nsdm at (0, 2.41): beside a cell at the library's common heights, the left side breaks nsdm.2 of 0.38 um "
+            "over 2.41 to 2.6 um: nsdm meets the left side over 2.41 to 2.6 um, beyond the library's common heights "
             "(nsdm meets the side over 0 to 2.6 um, the library's common heights are 0 to 2.41 um)") in printed
 
 
@@ -109,7 +158,8 @@ def test_tap_cell_implants_together(capsys, library):
         cut(layout, cell, PSDM, db.Box(0, 500, 5, 700))
     code, printed = foqa(capsys, "wells", "--lib", str(library), "fo16_tap_1")
     assert code == 1
-    assert ("fo16_tap_1 nsdm at (0, 0.5): nsdm and psdm are missing from the left side over 0.5 to 0.7 um (nsdm and psdm meet "
+    assert ("fo16_tap_1 psdm at (0, 0.5): beside its own mirror, the left side breaks psdm.1 of 0.38 um over 0.5 to 0.7 um: "
+            "nsdm and psdm are missing from the left side over 0.5 to 0.7 um (nsdm and psdm meet "
             "the side over 0 to 0.5, 0.7 to 5.44 um, the library's common heights are 0 to 5.44 um)") in printed
 
 
@@ -219,12 +269,3 @@ def test_latch_up_rule_garbled_or_missing(capsys, library, tmp_path, case, words
     shutil.copy(CASES / case, kit / "libs.tech" / "magic" / "sky130A.tech")
     code, printed = foqa(capsys, "wells", "--pdk", str(kit), "--lib", str(library))
     assert code == 2 and words in printed
-
-
-# The kit's own library runs to the end
-
-def test_kit_library_runs_to_the_end(capsys, tmp_path):
-    code, printed = foqa(capsys, "wells", "--lib", str(HD), "-o", str(tmp_path / "hd.json"))
-    assert code in (0, 1), printed
-    report = json.loads((tmp_path / "hd.json").read_text())
-    assert report["checks"][0]["status"] in ("pass", "fail") and len(report["checks"][0]["cells"]) == 437

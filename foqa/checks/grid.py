@@ -25,19 +25,30 @@ def shape_points(shape, trans):
         (point.x, point.y) for hole in range(polygon.holes()) for point in polygon.each_point_hole(hole)]
 
 
+# Purposes of the kit's layers that carry names and pin markers, and no mask
+MARKERS = ("label", "pin")
+
+
 def gds(name, cell, layout, kit):
-    """The first point off the grid of each shape of the cell, flattened."""
+    """The first point off the grid of each shape of the cell, flattened. A text, or a shape on a label or pin-marker
+    layer, goes to no mask, so it is a note."""
     if layout.dbu != 0.001:
         return [Finding(NAME, name, "", 0.0, 0.0, f"the GDS has a database unit of {layout.dbu} um, not 0.001 um")]
+    purposes = {pair: purpose for layer, named in kit.gds.items() for purpose, pair in named.items()}
     found = []
     for index in layout.layer_indexes():
         info = layout.get_info(index)
+        marker = purposes.get((info.layer, info.datatype)) in MARKERS
         shapes = cell.begin_shapes_rec(index)
         while not shapes.at_end():
-            point = off_grid(shape_points(shapes.shape(), shapes.trans()), kit.grid)
+            shape = shapes.shape()
+            point = off_grid(shape_points(shape, shapes.trans()), kit.grid)
             if point:
+                note = marker or shape.is_text()
+                what = "text" if shape.is_text() else "pin or label shape" if marker else "point"
                 found.append(Finding(NAME, name, f"{info.layer}/{info.datatype}", um(point[0]), um(point[1]),
-                                     f"GDS point ({um(point[0])}, {um(point[1])}) is off the {kit.grid / 1000} um grid"))
+                                     f"GDS {what} at ({um(point[0])}, {um(point[1])}) is off the {kit.grid / 1000} um grid"
+                                     + (", on no mask" if note else ""), note=note))
             shapes.next()
     return found
 

@@ -1,7 +1,9 @@
-"""LEF pins against same-named GDS labels, SIZE against the boundary, OBS over all metal."""
+"""LEF pins against the drawn metal of their labelled nets and the library's pin-shape convention, SIZE against the
+boundary, OBS over all metal."""
 
 import klayout.db as db
 
+from ..kit import InputError
 from ..report import Finding
 
 NAME = "lefgds"
@@ -37,20 +39,129 @@ def texts(cell, layout, pairs):
     return found
 
 
-def pins(name, macro, cell, layout, kit):
-    found = []
+# The drawn net of a label, traced through the cuts
+
+def stack(kit):
+    """[(cut, layer below, layer above)] in the technology LEF's order, the GDS layer of each; under the first cut lies
+    poly (its diffusion is left out: it joins a transistor's source and drain)."""
+    order = list(kit.layers.items())
+    found, below = [], "poly"
+    for index, (name, kind) in enumerate(order):
+        if kind == "ROUTING":
+            below = name
+        elif kind == "CUT":
+            above = next((layer for layer, then in order[index + 1:] if then == "ROUTING"), None)
+            # The KLayout layer names number the first contact: the LEF's licon is licon1.
+            purposes = kit.gds.get(name) or kit.gds.get(f"{name}1") or {}
+            if "drawing" not in purposes or above is None or "drawing" not in kit.gds.get(below, {}):
+                raise InputError(f"{kit.layer_names}: the cut {name} of the technology LEF has no drawing layer, or no layer "
+                                 f"below or above it, so pins can't be traced through it")
+            found.append((purposes["drawing"], below, above))
+    return found
+
+
+def drawn_layers(cell, layout, kit):
+    """The merged drawing of each traced layer, and each cut with the layers it joins."""
+    layers = {layer for _, below, above in stack(kit) for layer in (below, above)}
+    return {layer: region(cell, layout, kit.gds[layer]["drawing"]).merged() for layer in layers}, \
+        [(region(cell, layout, pair), below, above) for pair, below, above in stack(kit)]
+
+
+def net_of(cell, layout, kit, pin, traced):
+    """{layer: region} of the drawn shapes joined to the GDS labels of the pin's name, through the cuts, or None when
+    no such label lies on a drawn shape of its layer."""
+    drawn, cuts = traced
+    net, seeded = {}, False
+    for layer, shapes in drawn.items():
+        purposes = kit.gds.get(layer, {})
+        points = [point for text, point in texts(cell, layout, [purposes.get("label"), purposes.get("pin")]) if text == pin]
+        net[layer] = shapes.interacting(db.Region([db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1) for point in points]))
+        seeded = seeded or not net[layer].is_empty()
+    if not seeded:
+        return None
+    grown = True
+    while grown:
+        grown = False
+        for shapes, below, above in cuts:
+            joined = shapes.interacting(net[below]) + shapes.interacting(net[above])
+            for layer in (below, above):
+                more = drawn[layer].interacting(joined)
+                if more.count() > net[layer].count():
+                    net[layer], grown = more, True
+    return net
+
+
+# The pin-shape convention
+
+COVER = "cover"  # labelled GDS pin shapes cover each LEF PIN rectangle
+MARK = "mark"  # each pin has a labelled GDS pin shape on some routing layer, and its LEF PIN rectangles reach beyond them
+
+SAYS = {COVER: "GDS pin shapes labelled with the pin's name cover each LEF PIN rectangle",
+        MARK: "each pin has a GDS pin shape labelled with its name on some routing layer, and the LEF PIN rectangles reach beyond it onto the pin's drawn metal"}
+
+
+def pin_shapes(cell, layout, kit, layer, pin):
+    purposes = kit.gds.get(layer, {})
+    names = [point for text, point in texts(cell, layout, [purposes.get("label"), purposes.get("pin")]) if text == pin]
+    shapes = region(cell, layout, purposes.get("pin")).merged()
+    return db.Region([polygon for polygon in shapes.each() if any(polygon.inside(point) for point in names)])
+
+
+def marked(cell, layout, kit, pin):
+    """Whether a GDS pin shape on some routing layer holds a label of the pin's name."""
+    return any(not pin_shapes(cell, layout, kit, layer, pin).is_empty() for layer in kit.metals)
+
+
+def routed(macro, kit):
+    return {pin: [(layer, box) for layer, box in rectangles if kit.layers.get(layer) == "ROUTING"]
+            for pin, rectangles in sorted(macro.pins.items())}
+
+
+def convention_of(macro, cell, layout, kit):
+    """COVER, MARK, None (some pin has no labelled pin shape) or "" (the cell has no pin on a routing layer) for one cell."""
+    pins = {pin: rectangles for pin, rectangles in routed(macro, kit).items() if rectangles}
+    if not pins:
+        return ""
+    shapes = {(pin, layer): pin_shapes(cell, layout, kit, layer, pin) for pin, rectangles in pins.items() for layer, _ in rectangles}
+    if all((db.Region(box) - shapes[pin, layer]).is_empty() for pin, rectangles in pins.items() for layer, box in rectangles):
+        return COVER
+    if all(marked(cell, layout, kit, pin) for pin in pins):
+        return MARK
+    return None
+
+
+def convention(library, kit):
+    """(convention, cells that follow it, cells with routed pins) of the library: the one most of its cells follow,
+    COVER on a tie."""
+    read = [convention_of(library.macros[name], library.gds.cell(name), library.gds, kit) for name in library.cells]
+    counts = {kind: read.count(kind) for kind in (COVER, MARK)}
+    kind = COVER if counts[COVER] >= counts[MARK] else MARK
+    return kind, counts[kind], len(read) - read.count("")
+
+
+def pins(name, macro, cell, layout, kit, kind):
+    found, traced = [], drawn_layers(cell, layout, kit)
     for pin, rectangles in sorted(macro.pins.items()):
-        wells = {}
+        wells, net = {}, None
         for layer, box in rectangles:
             purposes = kit.gds.get(layer, {})
-            names = [point for text, point in texts(cell, layout, [purposes.get("label"), purposes.get("pin")]) if text == pin]
             if kit.layers.get(layer) != "ROUTING":
+                names = [point for text, point in texts(cell, layout, [purposes.get("label"), purposes.get("pin")]) if text == pin]
                 wells.setdefault(layer, []).append((box, names))
                 continue
-            shapes = region(cell, layout, purposes.get("pin")).merged()
-            named = db.Region([polygon for polygon in shapes.each() if any(polygon.inside(point) for point in names)])
-            if not (db.Region(box) - named).is_empty():
+            net = net or net_of(cell, layout, kit, pin, traced) or {}
+            if not net:
+                found.append(finding(name, layer, box, f"PIN {pin} on {layer}: no GDS label {pin} lies on a drawn shape of its layer, so its net can't be traced"))
+                continue
+            beyond = db.Region(box) - net.get(layer, db.Region())
+            if not beyond.is_empty():
+                found.append(finding(name, layer, beyond.bbox(), f"PIN {pin} on {layer} reaches off the drawn {layer} of the net "
+                                     f"labelled {pin}, traced through the cuts"))
+            if kind == COVER and not (db.Region(box) - pin_shapes(cell, layout, kit, layer, pin)).is_empty():
                 found.append(finding(name, layer, box, f"PIN {pin} on {layer} is not covered by GDS pin shapes of {layer} labelled {pin}"))
+        if kind == MARK and net and not marked(cell, layout, kit, pin):
+            layer, box = next((layer, box) for layer, box in rectangles if kit.layers.get(layer) == "ROUTING")
+            found.append(finding(name, layer, box, f"PIN {pin} has no GDS pin shape labelled {pin}, against the library's convention"))
         for layer, boxes in sorted(wells.items()):
             if not any(box.contains(point) for box, names in boxes for point in names):
                 found.append(finding(name, layer, boxes[0][0], f"PIN {pin} on {layer} holds no GDS label {pin} of {layer}"))
@@ -84,9 +195,12 @@ def obstructions(name, macro, cell, layout, kit):
 
 
 def check(library, kit, cells=None):
-    found = []
+    kind, following, read = convention(library, kit)
+    found = [Finding(NAME, "", "pins", 0, 0, f"the library's pin-shape convention, read from {following} of its {read} cells with pins on routing layers: "
+                     f"{SAYS[kind]}; each cell is held to it, and each LEF PIN rectangle to the drawn metal of its labelled net", note=True)]
     for name in cells or library.cells:
         macro, cell = library.macros[name], library.gds.cell(name)
-        for part in (pins, size, obstructions):
+        found += pins(name, macro, cell, library.gds, kit, kind)
+        for part in (size, obstructions):
             found += part(name, macro, cell, library.gds, kit)
     return found

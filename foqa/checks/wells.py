@@ -1,5 +1,6 @@
 """nwell and implants at the library's common heights on every cell side; tap reach of the kit's latch-up rules."""
 
+import dataclasses
 import math
 import re
 from collections import Counter
@@ -152,7 +153,53 @@ def side_findings(cell, layers, have, want, x, side, owner):
     return sorted(found, key=lambda finding: finding.y)
 
 
-def judge_sides(cell, common, row_height, grid):
+# Rules at a cell's side
+
+def neighbours(cell, layer, side, common, rows, row_height, margin):
+    """{what: region} of the layer as a cell at the library's common heights and as the cell's own mirror would draw
+    it beyond the side, in the cell's coordinates. Common heights that reach the row's edge carry on past it."""
+    box = cell.box
+    x = box.left if side == "left" else box.right
+    outward = -1 if side == "left" else 1
+    total = rows * row_height
+    boxes = []
+    for low, high in stacked(common[(layer,)], rows, row_height):
+        boxes.append(db.Box(x, box.bottom + (low if low > 0 else -margin), x + outward * 2 * margin,
+                            box.bottom + (high if high < total else total + margin)))
+    return {"a cell at the library's common heights": db.Region(boxes),
+            "its own mirror": cell.shapes[layer].transformed(db.Trans(db.Trans.M90, 2 * x, 0))}
+
+
+def side_breaks(cell, layers, side, common, rows, row_height, rules):
+    """(layer, rule, value, what, box) of each width, spacing or overlap rule that the layers break across the side
+    beside a cell at the common heights or beside its own mirror: a marker of the rule that touches the side."""
+    box = cell.box
+    x = box.left if side == "left" else box.right
+    margin = 3 * max(value for value, _ in rules.values())
+    window = db.Region(db.Box(x - margin, box.bottom - margin, x + margin, box.top + margin))
+    near = db.Region(db.Box(x - 1, box.bottom - margin // 2, x + 1, box.top + margin // 2))
+    found = []
+    beside = {layer: neighbours(cell, layer, side, common, rows, row_height, margin) for layer in layers}
+    for layer in layers:
+        (width, width_rule), (space, space_rule) = rules[layer, "width"], rules[layer, "space"]
+        for what, other in beside[layer].items():
+            joined_up = (cell.shapes[layer] + other).merged() & window
+            for rule, value, markers in ((width_rule, width, joined_up.width_check(width)), (space_rule, space, joined_up.space_check(space))):
+                for polygon in markers.polygons().merged().interacting(near).each():
+                    found.append((layer, rule, value, what, polygon.bbox()))
+    if set(IMPLANTS) <= set(layers):
+        diffusion = cell.shapes["diff"] & window
+        alone = cell.shapes["nsdm"] & cell.shapes["psdm"] & diffusion
+        for what in beside["nsdm"]:
+            mirror = what == "its own mirror"
+            diffusion_here = diffusion + (cell.shapes["diff"].transformed(db.Trans(db.Trans.M90, 2 * x, 0)) & window if mirror else db.Region())
+            both = (cell.shapes["nsdm"] + beside["nsdm"][what]) & (cell.shapes["psdm"] + beside["psdm"][what]) & diffusion_here
+            for polygon in (both - alone).each():
+                found.append(("nsdm", "nsdm_psdm_overlap", 0, what, polygon.bbox()))
+    return found
+
+
+def judge_sides(cell, common, row_height, grid, rules):
     rows, rest = divmod(cell.box.height(), row_height)
     if rest or not rows:
         return [Finding(NAME, cell.name, "SIZE", um(cell.box.right), um(cell.box.top),
@@ -179,7 +226,19 @@ def judge_sides(cell, common, row_height, grid):
             def owner(missing, y):
                 spans = expected if missing else own
                 return next((layer for layer in layers if any(low <= y < high for low, high in spans[layer])), layers[0])
-            found += side_findings(cell, layers, have, want, cell.box.left if side == "left" else cell.box.right, side, owner)
+            x = cell.box.left if side == "left" else cell.box.right
+            breaks = side_breaks(cell, layers, side, common, rows, row_height, rules)
+            if not breaks:
+                found += [dataclasses.replace(finding, message=f"{finding.message}; beside a cell at the common heights and beside "
+                                              "its own mirror it breaks no width, spacing or overlap rule", note=True)
+                          for finding in side_findings(cell, layers, have, want, x, side, owner)]
+                continue
+            differs = "; ".join(finding.message for finding in side_findings(cell, layers, have, want, x, side, owner))
+            for layer, rule, value, what, marker in sorted(breaks, key=lambda each: (each[4].bottom, each[1], each[3])):
+                limit = f" of {um(value):g} um" if value else ""
+                found.append(Finding(NAME, cell.name, layer, um(x), um(marker.bottom),
+                                     f"beside {what}, the {side} side breaks {rule}{limit} over {um(marker.bottom - cell.box.bottom):g} to "
+                                     f"{um(marker.top - cell.box.bottom):g} um: {differs}"))
     return found
 
 
@@ -293,10 +352,11 @@ def check(library, kit, cells=None, tap_pitch="28"):
                 if edges:
                     taps[kind].append((cell.name, cell.box.width(), edges))
 
+    side_rules = {(layer, kind): kit.deck_rule(layer, kind) for layer in ("nwell", *IMPLANTS) for kind in ("width", "space")}
     found, worst = [], {rule: None for rule in rules}
     for name in cells or library.cells:
         cell = every[name]
-        found += judge_sides(cell, common, row_height, kit.grid)
+        found += judge_sides(cell, common, row_height, kit.grid, side_rules)
         if cell.lef_class == "CORE WELLTAP" and cell.shapes["tap"].is_empty():
             found.append(Finding(NAME, name, "tap", um(cell.box.left), um(cell.box.bottom), "CLASS CORE WELLTAP, yet the cell holds no tap diffusion"))
         for rule, reach in rules.items():

@@ -35,6 +35,7 @@ The project also needs `signoff`, the sign-off command installed on the machine.
 | `make block` | OpenROAD-flow-scripts on `block/bank.v`, then `python -m fo16.block.instances` | `build/block/6_final.odb`, `6_final.gds` |
 | `make bank-report` | `python -m fo16.block.report`, after `make block` | `reports/bank.md` |
 | `make vs-hd` | `foqa pins` on fo16 and hd, `python -m fo16.bench.kit_sim` and `python -m fo16.bench.versus`, after `make` | `reports/fo16_vs_hd.md` |
+| `make hd-report` | `foqa check --pairs all` over the kit's hd under GNU time, then `python -m foqa.summary` with `reports/sky130_fd_sc_hd.labels.toml`; about three hours on 2 cores, and a stopped run goes on from its batches | `build/hd/hd.json`, `reports/sky130_fd_sc_hd.md` |
 | `make signoff` | `signoff run signoff/fo16.toml` | `build/signoff/fo16/report.json` |
 | `make pytest` | pytest | |
 
@@ -88,7 +89,7 @@ fo16_schmitt_2 is the receiver: a six-transistor Schmitt trigger and an output i
 
 Every signal pin gives a router two or more landing points on the routing tracks, with room to leave the cell on met1, as "Stick diagrams" sets out. `python -m fo16.layout.access build/fo16/gds/CELL.gds` lists them, and with `--mcons` it also counts the mcons on each li1 to met1 connection against the most that fit.
 
-The eight-lane bank in `block/` places and routes every cell of the library with OpenROAD (`make block`, described in "The bank"): the central cells, fo16_buf_16 on the shared output enable, an fo16_esddiode_2 on each of its sixteen pad-side ports, and the fills in every gap. signoff's routed check judges it. `make` installs foqa into the tools venv, so `foqa check --lib build/fo16` runs every check after the set-up, and `foqa lefgds`, `grid`, `wells`, `pins`, `contacts` or `abut` runs one ("foqa" describes them). `make test` runs `foqa check` on fo16 after the build and fails unless it finds nothing. The parts of the specification not built yet are listed in `signoff/pending`.
+The eight-lane bank in `block/` places and routes every cell of the library with OpenROAD (`make block`, described in "The bank"): the central cells, fo16_buf_16 on the shared output enable, an fo16_esddiode_2 on each of its sixteen pad-side ports, and the fills in every gap. signoff's routed check judges it. `make` installs foqa into the tools venv, so `foqa check --lib build/fo16` runs every check after the set-up, and `foqa lefgds`, `grid`, `wells`, `pins`, `contacts` or `abut` runs one ("foqa" describes them). `make test` runs `foqa check` on fo16 after the build and fails unless it finds nothing, and pytest runs it once over the kit's hd with abut on a fixed sample. `reports/sky130_fd_sc_hd.md` (`make hd-report`) is foqa's whole run over hd, outside CI, with a sample of its findings read and labelled. The parts of the specification not built yet are listed in `signoff/pending`.
 
 ## Documents
 

@@ -39,18 +39,21 @@ A cell with no signal pin (a fill or a tap) may lack Liberty, and the GDS may ho
 
 ## lefgds
 
-Every LEF pin rectangle on a routing layer must be covered by the GDS's shapes on that layer's pin purpose that hold a label of the pin's name. Wells carry no metal, so a pin on nwell or pwell needs a label of its name on that well's label or pin purpose inside one of its rectangles on that well. The LEF's SIZE must equal the bounding box of the GDS's boundary layers, and every drawn shape on a routing layer must lie under a pin or an obstruction of the LEF.
+Each LEF pin rectangle on a routing layer must lie on the drawn metal of its own net. The net is traced from the GDS labels of the pin's name (on each layer's label and pin purposes) through the cut layers of the technology LEF, in their order, down to poly under the first cut (licon). Diffusion is left out of the trace, since it joins a transistor's source and drain. A rectangle that reaches off the drawn metal of that layer's part of the net is a finding, and so is a pin whose labels lie on no drawn shape of their layer.
 
-The kit's hd GDS marks each pin with a 0.17 um square on the pin purpose at its label, rather than covering the pin, so most of its pins give a finding here.
+A library has its own pin-shape convention, read from the majority of its cells with pins on routing layers and named in one note per run. Under the first, the GDS pin shapes that hold a label of the pin's name cover each LEF pin rectangle, as fo16's do, and a rectangle that they do not cover is a finding. Under the second, each pin has a pin shape with a label of its name on some routing layer, and the LEF rectangles reach beyond it onto the drawn metal, as the kit's hd does with one 0.17 um square at each label. There a pin with no such shape is a finding. On a tie the first convention is taken, as the stricter one.
+
+Wells carry no metal, so a pin on nwell or pwell needs a label of its name on that well's label or pin purpose inside one of its rectangles on that well. The LEF's SIZE must equal the bounding box of the GDS's boundary layers, and every drawn shape on a routing layer must lie under a pin or an obstruction of the LEF.
 
 ## grid
 
-Every GDS point (polygon vertices and label origins, flattened) and every LEF rectangle corner must lie on the kit's manufacturing grid, and each cell must be a whole number of its SITE wide and exactly the site high. The site comes from the kit's technology LEF or from the library's own LEF.
-
+Every GDS point (polygon vertices and label origins, flattened) and every LEF rectangle corner must lie on the kit's manufacturing grid, and each cell must be a whole number of its SITE wide and exactly the site high. The site comes from the kit's technology LEF or from the library's own LEF. A point off the grid on a layer that makes no mask, a text, label or pin-marker layer such as 64/5, 64/59, 68/5 or 122/16, is a note; on any other layer, and a width or height, it is a finding.
 
 ## wells
 
-Each cell side (the left and right edges of the LEF's SIZE) is read one manufacturing grid step in from the edge, and each of nwell, nsdm and psdm gives the heights where its merged shapes cover that strip. One grid step is the shallowest notch that can be drawn, and a notch that opens onto the side leaves the strip bare however far into the cell it runs. The library's common heights of a layer are the heights that most sides of its single-row cells share, and every side must show exactly those, row by row with every other row flipped for a cell several rows high. Tap cells swap nsdm and psdm around their taps, so at their sides the two implants are compared together, as one cover. A cell without any nwell breaks the row's nwell and is a finding. A cell without any nsdm or psdm only ends the row's implant at its sides, which is a note.
+Each cell side (the left and right edges of the LEF's SIZE) is read one manufacturing grid step in from the edge, and each of nwell, nsdm and psdm gives the heights where its merged shapes cover that strip. One grid step is the shallowest notch that can be drawn, and a notch that opens onto the side leaves the strip bare however far into the cell it runs. The library's common heights of a layer are the heights that most sides of its single-row cells share, row by row with every other row flipped for a cell several rows high. Tap cells swap nsdm and psdm around their taps, so at their sides the two implants are compared together, as one cover.
+
+A side whose heights differ from the common ones is then set beside two neighbours: a cell that draws the layer at exactly the common heights, and the cell's own mirror. The layer of both, merged, is checked with the width and spacing rules of the kit's KLayout deck (nwell.1 and nwell.2a, nsdm.1 and nsdm.2, psdm.1 and psdm.2, read from the deck's periphery statements), and nsdm overlapping psdm on diffusion is checked too. Each marker that touches the side is a finding, with its rule, its neighbour and the heights that differ; a side whose heights differ and which raises no marker beside either neighbour is a note. A notch shallower than the spacing rule is caught beside the cell at the common heights, and one of half that beside the mirror. A cell without any nwell breaks the row's nwell and is a finding. A cell without any nsdm or psdm only ends the row's implant at its sides, which is a note.
 
 The reach of a tap comes from LU.2 and LU.3 of the kit's Magic deck (15 um from a tap to diffusion of the other type in sky130). A tap cell has CLASS CORE WELLTAP in its LEF or holds tap diffusion. A cell that holds taps of the kind a rule asks for is judged against its own taps. Every other cell is a row cell, placed anywhere between two of the library's tap cells whose left sides stand the tap pitch apart (`--tap-pitch`, 28 um by default, the fo16 bank's), and its farthest diffusion must stay under the reach. A note gives the pitch assumed and the worst distance. Only the distance along the row is counted, and the taps of the rows above and below are left out, which can only make the worst case farther. The deck measures the reach from the tap's contact, and foqa from the tap diffusion's edge, which is up to 0.095 um more lenient for fo16_tap_1.
 
@@ -82,7 +85,7 @@ In the other batches, a marker that lies inside one cell is dropped when that ce
 
 A marker belongs to the cells whose shapes make it: those with a shape on the rule's layers (read from the rule's name, m5 or met5 for met5, diff/tap or difftap for both) within 5 nm of it, and for a spacing that one cell alone draws, the nearest other cell within the spacing that the deck's text gives, because Magic marks one side only. For Magic's rules on shapes that overlap between subcells, they are the cells whose cuts on one layer overlap another's in part. A seam or rail is named only when its two cells take in every cell that draws the marker, and a marker that several cells far apart draw is named by all of them, in context. On the kit's hd this matters, because its probe cells draw met5 and vias up to 1.26 um past their outline.
 
-`--pairs sample --seed N --count M` draws a fixed-seed sample and reports its coverage. `make test` runs every fo16 junction, which must be clean, and a sample of 1,600 of the kit's hd junctions (seed 1), which must run to the end. The kit's hd has 430 cells one row high, and so 370,230 junctions.
+`--pairs sample --seed N --count M` draws a fixed-seed sample and reports its coverage. `make test` runs every fo16 junction, which must be clean, and pytest runs every check over the kit's hd once, abut on a fixed sample of 400 junctions (seed 1), which must run to the end; its tests read that one report. The kit's hd has 430 cells one row high, and so 370,230 junctions, which `make hd-report` runs in full (below).
 
 Over the kit's hd, on the CI sample (seed 1, 1,600 junctions), abut gave 92 findings before these rules. 17 named the cells that make the marker, one of them a true junction fault (npc.2 between a311oi_1 R0 and and2_0 R0). 26 were met1 area markers that tapvgnd_1 and tapvgnd2_1 raise alone, filed against each neighbour in turn, and 49 were probe cells' markers pinned on pairs that can't raise them. With them, the same sample gives 66 findings: 4 alone (those met1 areas, once per deck and cell), 9 junction (the npc.2 fault, and met5 spacing between two probec_p_8 side by side), 16 rail and 37 in context, all but the npc.2 fault made by probe_p_8 and probec_p_8. A second sample (seed 20261220, 800 junctions) gives 61: 2 alone, 20 rail and 39 in context, every one of them again the tap cells' met1 area or the probe cells. `tests/cases/foqa/abut_hd_read.py` reads each finding against the decks' markers in the run's folder and the instances of its batch GDS: the cells that draw the rule's layer at the marker (or whose cuts overlap in part), the seam or rail, and the cells' own markers alone. Of a seeded sample of 12 findings (seed 1, at least two of each class), 12 name the right cells in the CI sample, and 11 in the second, where one Magic "Can't overlap those layers" marker could not be read (no cuts of two cells overlap in part there). Read whole, 64 of 66 and 59 of 61 findings name the right cells, and the rest are those Magic markers. No junction or rail finding names a pair that does not draw its marker. The runs took 2 min 13 s and 1 min 47 s with `-j 2` on 2 cores, at most 470 MB, of which the batch of cells alone took 22 s in Magic and 23 s in KLayout.
 
