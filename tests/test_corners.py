@@ -1,9 +1,12 @@
+import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from fo16.bench import compare, spec_report
+from fo16.bench.datasheet import at
 from fo16.char import corners, liberty
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -61,3 +64,52 @@ def test_spec_report_of_a_missing_or_garbled_run(tmp_path, case, words):
         shutil.copytree(CASES / case, tmp_path / case)
     with pytest.raises(spec_report.ReportError, match=words):
         spec_report.read_run(tmp_path / case)
+
+
+# The ff Liberty against a transient of its own, with the kit's ngspice start-up file
+
+SCHMITT = ROOT / "build" / "extracted" / "fo16_schmitt_2.spice"
+RAMP_START, EDGE_WINDOW = 0.2, 6.0  # ns
+
+
+def heavy_corner(tmp_path, slew):
+    """fo16_schmitt_2 A to X at ff, a straight ramp whose 20% to 80% time is the slew into the table's last load,
+    in ps: delays 50% to 50% and output slews 20% to 80%, rising and falling."""
+    assert SCHMITT.exists(), "the extracted netlist is written by make extract, which runs before pytest"
+    startup = Path(FF.models).parents[1] / "ngspice" / "spinit"
+    shutil.copy(startup, tmp_path / ".spiceinit")
+    cell = compare.cells_of(FF_LIB)["fo16_schmitt_2"]
+    output = next(pin for pin in cell.all("pin") if pin.args[0] == "X")
+    timing = output.all("timing")[0]
+    load = max(float(word) for word in timing.all("cell_rise")[0].attributes["index_2"][0][0].split(","))
+
+    ports = re.search(r"(?m)^\.subckt fo16_schmitt_2 (.*)$", SCHMITT.read_text())[1].split()
+    nodes = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "A": "a", "X": "x"}
+    vdd, ramp = FF.vdd, slew / 0.6
+    rise, fall = RAMP_START, RAMP_START + ramp + EDGE_WINDOW
+    end = fall + ramp + EDGE_WINDOW
+    deck = [f"* fo16_schmitt_2 at ff, {slew} ns into {load} pF", f'.lib "{FF.models}" ff', f'.include "{SCHMITT}"', f".temp {FF.temp:g}",
+            f"vpwr vpwr 0 {vdd:g}", f"vin a 0 pwl(0 0 {rise}n 0 {rise + ramp}n {vdd:g} {fall}n {vdd:g} {fall + ramp}n 0)",
+            f"x1 {' '.join(nodes[port] for port in ports)} fo16_schmitt_2", f"cload x 0 {load}p", ".control", "set num_threads=1",
+            f"tran 1p {end}n 0 2p",
+            f"meas tran cell_rise trig v(a) val={vdd / 2:g} rise=1 targ v(x) val={vdd / 2:g} rise=1",
+            f"meas tran cell_fall trig v(a) val={vdd / 2:g} fall=1 targ v(x) val={vdd / 2:g} fall=1",
+            f"meas tran rise_transition trig v(x) val={0.2 * vdd:g} rise=1 targ v(x) val={0.8 * vdd:g} rise=1",
+            f"meas tran fall_transition trig v(x) val={0.8 * vdd:g} fall=1 targ v(x) val={0.2 * vdd:g} fall=1",
+            ".endc", ".end", ""]
+    (tmp_path / "heavy.sp").write_text("\n".join(deck))
+    done = subprocess.run(["ngspice", "-b", "heavy.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0 and "Compatibility modes selected: hs a" in done.stdout, done.stdout + done.stderr
+    found = {name: float(value) * 1e12 for name, value in re.findall(r"^(\w+)\s+=\s+(\S+) targ", done.stdout, re.M)}
+    assert len(found) == 4, done.stdout
+    return {name: (at(timing.all(name)[0], slew, load) * 1e3, value) for name, value in found.items()}, load
+
+
+@pytest.mark.xfail(strict=True, reason="the committed ff Liberty was characterised without the kit's hsa mode: cell_rise is "
+                   "1090.9 ps against 1037.5 ps, 5.15% long")
+def test_ff_schmitt_heaviest_load_against_ngspice(tmp_path):
+    """The specification's 5% or 2 ps at a point that signoff's arcs check does not simulate, 0.01 ns into the last
+    load, where the kit's hsa mode moves the rising delay most."""
+    figures, load = heavy_corner(tmp_path, 0.01)
+    misses = {name: pair for name, pair in figures.items() if abs(pair[0] - pair[1]) > max(0.05 * pair[1], 2.0)}
+    assert not misses, f"at {load * 1e3:g} fF, (Liberty, ngspice) in ps: {misses}"
