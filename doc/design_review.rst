@@ -290,3 +290,8 @@ Once the bank routed, the core cells' rows were set from a simulation of the kit
      - minor
      - The row's markers include areaid.diode, which the generator draws over every junction.
      - signoff's lvs check of fo16_esddiode_2, which matches both diodes with their area and perimeter, and ``tests/test_layout.py``, which holds areaid.diode equal to each junction. The same finding's tap choice for foqa abut is not built yet.
+   * - V5
+     - The characteriser's ngspice ran without the kit's hsa mode, so fo16_schmitt_2's ff cell_rise at 0.01 ns and 341 fF was 5.15% long.
+     - major
+     - Every characteriser run starts from the kit's start-up file.
+     - ``tests/test_corners.py`` and ``tests/test_char.py``.

@@ -1,5 +1,6 @@
 """One ngspice run in batch mode, with its deck and log kept in a folder of its own."""
 
+import os
 import re
 import subprocess
 
@@ -10,10 +11,16 @@ class NgspiceError(Exception):
     pass
 
 
-def run(text, folder, stem, finished=None):
+def run(text, folder, stem, finished=None, startup=None):
     """ngspice's standard output. Any error line other than a failed measure (which the caller reads as a
-    missing figure), a non-zero exit, or a missing finishing line (a regular expression) is an NgspiceError."""
+    missing figure), a non-zero exit, or a missing finishing line (a regular expression) is an NgspiceError.
+    startup, where given, is written beside the deck as .spiceinit, which ngspice reads before the deck."""
     folder.mkdir(parents=True, exist_ok=True)
+    if startup is not None:
+        # Runs side by side can share a folder, so the file is replaced whole and never seen half written.
+        partial = folder / f".spiceinit.{stem}"
+        partial.write_text(startup)
+        os.replace(partial, folder / ".spiceinit")
     deck, log = folder / f"{stem}.sp", folder / f"{stem}.log"
     deck.write_text(text)
     try:

@@ -294,3 +294,32 @@ def test_models_need_pdk_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(ValueError, match="PDK_ROOT is not set"):
         corners.corner("tt_025C_1v80").models
+
+
+# The kit's start-up file
+
+def test_runs_log_the_kit_hs_mode(tmp_path):
+    one, folder = task("low_high_enough", tmp_path, arc=False)
+    characterise.static(one, folder)
+    assert "Compatibility modes selected: hs a" in (folder / "static.log").read_text()
+
+
+def kit_copy(tmp_path, startup):
+    """A PDK_ROOT whose combined models are the kit's own and whose ngspice start-up file is given, or missing."""
+    tech = tmp_path / "pdk" / "sky130A" / "libs.tech"
+    (tech / "ngspice").mkdir(parents=True)
+    (tech / "combined").symlink_to(TT.models.parent)
+    if startup is not None:
+        (tech / "ngspice" / "spinit").write_text(startup)
+    return tmp_path / "pdk"
+
+
+@pytest.mark.parametrize("startup, words", [
+    (None, "cannot read the kit's ngspice start-up file"),
+    ("* nokit start-up\nset ng_nomodcheck\n", "without the hsa compatibility mode"),
+])
+def test_missing_or_other_startup_file(tmp_path, monkeypatch, startup, words):
+    one, folder = task("low_high_enough", tmp_path, arc=False)
+    monkeypatch.setenv("PDK_ROOT", str(kit_copy(tmp_path, startup)))
+    with pytest.raises(characterise.CharError, match=words):
+        characterise.static(one, folder)

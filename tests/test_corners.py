@@ -76,8 +76,7 @@ def heavy_corner(tmp_path, slew):
     """fo16_schmitt_2 A to X at ff, a straight ramp whose 20% to 80% time is the slew into the table's last load,
     in ps: delays 50% to 50% and output slews 20% to 80%, rising and falling."""
     assert SCHMITT.exists(), "the extracted netlist is written by make extract, which runs before pytest"
-    startup = Path(FF.models).parents[1] / "ngspice" / "spinit"
-    shutil.copy(startup, tmp_path / ".spiceinit")
+    shutil.copy(corners.startup(), tmp_path / ".spiceinit")
     cell = compare.cells_of(FF_LIB)["fo16_schmitt_2"]
     output = next(pin for pin in cell.all("pin") if pin.args[0] == "X")
     timing = output.all("timing")[0]
@@ -105,11 +104,8 @@ def heavy_corner(tmp_path, slew):
     return {name: (at(timing.all(name)[0], slew, load) * 1e3, value) for name, value in found.items()}, load
 
 
-@pytest.mark.xfail(strict=True, reason="the committed ff Liberty was characterised without the kit's hsa mode: cell_rise is "
-                   "1090.9 ps against 1037.5 ps, 5.15% long")
 def test_ff_schmitt_heaviest_load_against_ngspice(tmp_path):
-    """The specification's 5% or 2 ps at a point that signoff's arcs check does not simulate, 0.01 ns into the last
-    load, where the kit's hsa mode moves the rising delay most."""
+    """The specification's 5% or 2 ps at 0.01 ns into the last load, where the kit's hsa mode matters most."""
     figures, load = heavy_corner(tmp_path, 0.01)
     misses = {name: pair for name, pair in figures.items() if abs(pair[0] - pair[1]) > max(0.05 * pair[1], 2.0)}
     assert not misses, f"at {load * 1e3:g} fF, (Liberty, ngspice) in ps: {misses}"

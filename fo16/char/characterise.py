@@ -10,6 +10,7 @@ from pathlib import Path
 from fo16 import ngspice
 
 from . import decks, logic
+from .corners import startup
 
 
 class CharError(Exception):
@@ -52,10 +53,20 @@ def netlist_ports(path, cell):
 
 
 def run_ngspice(text, folder, stem):
+    """Every run starts from the kit's start-up file, because without its hsa mode the kit's models give
+    other currents."""
+    path = startup()
     try:
-        return ngspice.run(text, folder, stem, r"^(DONE|TOOSLOW|NOEDGE)\b")
+        init = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CharError(f"cannot read the kit's ngspice start-up file {path} ({error.__class__.__name__})") from None
+    try:
+        printed = ngspice.run(text, folder, stem, r"^(DONE|TOOSLOW|NOEDGE)\b", init)
     except ngspice.NgspiceError as error:
         raise CharError(str(error)) from None
+    if not re.search(r"^Note: Compatibility modes selected: hs a\b", printed, re.M):
+        raise CharError(f"ngspice ran {folder / stem}.sp without the hsa compatibility mode of the kit's start-up file {path}")
+    return printed
 
 
 def fields(line, what):

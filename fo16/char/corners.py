@@ -8,6 +8,17 @@ from pathlib import Path
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 
+def kit_file(*parts):
+    if not os.environ.get("PDK_ROOT"):
+        raise ValueError("PDK_ROOT is not set, so the kit's files can't be found")
+    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / Path(*parts)
+
+
+def startup():
+    """The kit's ngspice start-up file, which sets the hsa compatibility mode that its models are written for."""
+    return kit_file("ngspice", "spinit")
+
+
 @dataclasses.dataclass(frozen=True)
 class Corner:
     name: str
@@ -17,9 +28,7 @@ class Corner:
 
     @property
     def models(self):
-        if not os.environ.get("PDK_ROOT"):
-            raise ValueError("PDK_ROOT is not set, so the kit's models can't be found")
-        return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+        return kit_file("combined", "sky130.lib.spice")
 
 
 def corner(name):

@@ -13,7 +13,7 @@ The characteriser is `fo16/char` (`python -m fo16.char --corner tt_025C_1v80 --c
 
 ## Conventions
 
-The units and thresholds are those of the kit's hd library.
+The units and thresholds are those of the kit's hd library, and ngspice runs as the kit sets it up.
 
 | item | value |
 |---|---|
@@ -26,6 +26,7 @@ The units and thresholds are those of the kit's hd library.
 | pin capacitance | charge over swing at 0.01 ns and 0.5 fF, per input edge; `capacitance` is their mean |
 | internal energy | per output edge, the energy drawn from VPWR over the edge's window, less the standing power over the window and, on a rising output, the load's CV2 |
 | leakage | DC operating point of each input state at gmin 1e-15, the supply times the current that returns through the sources at 0 V; `cell_leakage_power` is their mean |
+| ngspice start-up | the kit's start-up file (`libs.tech/ngspice/spinit`), written as `.spiceinit` beside every deck: `set ngbehavior=hsa` and `set ng_nomodcheck` |
 
 Energy is counted where it is drawn, from VPWR, because VGND at 0 V delivers none. A rising output takes its load's charge from VPWR, so the load's CV2 comes off the rising edge and the falling edge keeps only the cell's own energy. The input's charge is not internal energy, but the part of it that returns through VPWR (through the p devices' gate overlap, or the 2 fF of the inverting test case below) is drawn while the input falls and given back while it rises. It shows on each edge with opposite signs and cancels over a cycle.
 
@@ -82,7 +83,9 @@ The leakage of both methods settles to the same operating point, so the second m
 
 ## Failures
 
-A run that can't give a figure stops the whole characterisation, and no Liberty file is left behind, old or new. This covers a missing or garbled extracted netlist, a netlist whose ports differ from the schematic's, an ngspice error, a measurement that does not trigger, an output that does not settle or sits at the wrong level, and a load search that ends away from 1.5 ns.
+A run that can't give a figure stops the whole characterisation, and no Liberty file is left behind, old or new. This covers a missing or garbled extracted netlist, a netlist whose ports differ from the schematic's, a kit with no readable start-up file, a run whose log does not show the hs compatibility mode, an ngspice error, a measurement that does not trigger, an output that does not settle or sits at the wrong level, and a load search that ends away from 1.5 ns.
+
+Without the hsa mode the kit's models give other currents, most at ff in fo16_schmitt_2's small devices. The deck of `tests/test_corners.py` gives its rising delay at ff, 0.01 ns and 341 fF as 1037.5 ps with the start-up file and 1090.9 ps without it.
 
 ## Tests
 
@@ -106,6 +109,8 @@ A run that can't give a figure stops the whole characterisation, and no Liberty 
 A switch closes between two time points, so the energy of an edge can be off by half a time step of the switch's current (0.8 fJ through 20 kohm). The tests allow that and no more, which is far less than the 32 fJ that a swapped edge would move.
 
 `tests/test_char_reading.py` feeds the characteriser's reading of ngspice's output with written lines: a case just past each limit (an output 2% short of its rail, a load search 3% from 1.5 ns, an output slew of zero, no driver current before a disabling edge), a missing or garbled line of each kind, the enable pin's capacitance for an active-low and an active-high enable, the worse of the two rails for the floating leakage and the least of the arcs' last loads for max_capacitance, each in both orders, and the Liberty and Verilog of a three-state output.
+
+`tests/test_char.py` also runs one static deck of an ideal cell and requires its log to show the hs mode, and stops a characterisation whose kit has no start-up file, or one that sets no hsa mode. `tests/test_corners.py` simulates fo16_schmitt_2 again at ff with its own deck and the kit's start-up file, at 0.01 ns into the ff table's last load, a point that signoff's arcs check did not simulate in the `make corners` run, and holds the committed ff Liberty's delays and slews there to 5% or 2 ps.
 
 `tests/test_char_fault.py` applies `tests/faults/char_te_sense.patch` to a copy of the characteriser, which then holds Z off in the states that drive it, as a swapped sense of TE_B would. It characterises fo16_ebufn_8 at tt from the patched copy and from a clean copy side by side, and the second bench must report the Z capacitance as a mismatch on the first and agree with the second.
 

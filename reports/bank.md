@@ -28,7 +28,7 @@ Made by `make block bank-report` after `make`. The figures are OpenROAD's readin
 
 | input | worst path to | tt (ns) | ss (ns) |
 |---|---|---|---|
-| data_out[0] | pad_out[0] | 0.406 | 0.541 |
+| data_out[0] | pad_out[0] | 0.406 | 0.542 |
 | data_out[1] | pad_out[1] | 0.405 | 0.540 |
 | data_out[2] | pad_out[2] | 0.403 | 0.538 |
 | data_out[3] | pad_out[3] | 0.404 | 0.539 |
@@ -37,13 +37,13 @@ Made by `make block bank-report` after `make`. The figures are OpenROAD's readin
 | data_out[6] | pad_out[6] | 0.403 | 0.538 |
 | data_out[7] | pad_out[7] | 0.404 | 0.539 |
 | oe_n | pad_out[5] | 0.473 | 0.627 |
-| pad_in[0] | data_in[0] | 0.290 | 0.383 |
+| pad_in[0] | data_in[0] | 0.290 | 0.384 |
 | pad_in[1] | data_in[1] | 0.287 | 0.379 |
-| pad_in[2] | data_in[2] | 0.286 | 0.378 |
-| pad_in[3] | data_in[3] | 0.287 | 0.379 |
+| pad_in[2] | data_in[2] | 0.286 | 0.379 |
+| pad_in[3] | data_in[3] | 0.287 | 0.380 |
 | pad_in[4] | data_in[4] | 0.289 | 0.382 |
-| pad_in[5] | data_in[5] | 0.290 | 0.383 |
-| pad_in[6] | data_in[6] | 0.286 | 0.378 |
+| pad_in[5] | data_in[5] | 0.290 | 0.384 |
+| pad_in[6] | data_in[6] | 0.286 | 0.379 |
 | pad_in[7] | data_in[7] | 0.287 | 0.379 |
 
 oe_buf, which drives the shared enable, is fo16_buf_16. The script then puts fo16_buf_8 in its place, on the same route and parasitics, and times the enable again:

@@ -33,7 +33,7 @@ Read from the Liberty files at 0.1 ns input slew and 10 fF: tt and ss as built, 
 | corner | delay rising (ps) | delay falling (ps) | input capacitance (fF) |
 |---|---|---|---|
 | tt | 188.6 | 245.3 | 8.25 |
-| ss | 257.4 | 325.3 | 8.11 |
-| ff | 154.1 | 206.8 | 8.37 |
+| ss | 257.7 | 326.0 | 8.12 |
+| ff | 152.1 | 202.5 | 8.37 |
 
 The delays include the time that A takes to pass from half the supply to the threshold, which grows with its slew.
