@@ -117,8 +117,9 @@ def text(found, delays):
         "",
         "## Thresholds",
         "",
-        "VT+ is the level of A at which X rises through half the supply while A rises slowly, and VT- the level at which it "
-        "falls while A falls. The specification bounds them at 0.65 and 0.35 of the supply, at least 0.15 V apart.",
+        "VT+ is the level of A at which X rises through half the supply while A ramps from 0 V to the supply over 1 us, and "
+        "VT- the level at which X falls while A ramps back over 1 us. The specification bounds them at 0.65 and 0.35 of the "
+        "supply, at least 0.15 V apart.",
         "",
         "| corner | VT+ (V) | bound | VT- (V) | bound | hysteresis (V) |",
         "|---|---|---|---|---|---|",
