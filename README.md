@@ -83,7 +83,7 @@ fo16's pfets are regular-Vt and the kit's high-Vt, which makes fo16's rising edg
 
 fo16_buf_16's output is labelled at the middle of the li1 that joins its four output straps, as fo16_buf_8's is between its two, so the extracted port sits where the straps' currents meet. A router lands on the left strap (x = 1.61 um). With the label there, on a copy extracted and characterised at tt the same way, the delays at 80 fF were 1.8 ps longer rising and 2.3 ps longer falling.
 
-fo16_esddiode_2 puts a rail diode on a pad-side net: a p+ junction in the nwell from DIODE to VPB (`sky130_fd_pr__diode_pd2nw_05v5`) and an n+ junction in the pwell from VNB to DIODE (`sky130_fd_pr__diode_pw2nd_05v5`). Each junction is 1.57 by 1.275 um (2.00 um2, 5.69 um of perimeter) under areaid.diode (81/23), without which Magic makes no diode, with twelve licons under one li1 plate that joins both junctions as the DIODE pin. The cell has no taps of its own, like every fo16 cell but the tap. The diode bench (`benches/esd.sp`) forces 1 mA into DIODE and then draws it out, and holds DIODE at each rail for the leakage. In the spec table of `signoff run signoff/fo16.toml`, DIODE clamps 0.941 V above VPWR and 0.865 V below VGND at tt, and 0.767 and 0.757 V at ss, and its leakage reads 0.0018 nA at tt and 0.027 nA at ss. The bench keeps ngspice's default gmin of 1e-12 S, so the tt reading is that floor times the supply. The Liberty, at a gmin of 1e-15 S, gives the junctions' own leakage. A DC sweep of DIODE's voltage (`python -m fo16.bench.esd`) is the second method, and agrees to the millivolt. The Liberty gives DIODE's capacitance (charge over swing, 4.5 fF at tt) and its leakage in each state, and its Verilog model has no logic. The LEF's ANTENNADIFFAREA and ANTENNAGATEAREA are those that Magic writes, 4.0035 and 2.00175 um2.
+fo16_esddiode_2 puts a rail diode on a pad-side net: a p+ junction in the nwell from DIODE to VPB (`sky130_fd_pr__diode_pd2nw_05v5`) and an n+ junction in the pwell from VNB to DIODE (`sky130_fd_pr__diode_pw2nd_05v5`). Each junction is 1.57 by 1.275 um (2.00 um2, 5.69 um of perimeter) under areaid.diode (81/23), without which Magic makes no diode, with twelve licons under one li1 plate that joins both junctions as the DIODE pin. The cell has no taps of its own, like every fo16 cell but the tap. The diode bench (`benches/esd.sp`) forces 1 mA into DIODE and then draws it out, and holds DIODE at each rail for the leakage. In the spec table of `signoff run signoff/fo16.toml`, DIODE clamps 0.941 V above VPWR and 0.865 V below VGND at tt, and 0.767 and 0.757 V at ss, and its leakage reads 0.0018 nA at tt and 0.027 nA at ss. The bench keeps ngspice's default gmin of 1e-12 S, so the tt reading is that floor times the supply, not the junctions' leakage. A DC sweep of DIODE's voltage (`python -m fo16.bench.esd`) is the second method, and agrees to the millivolt. The Liberty gives DIODE's capacitance (charge over swing, 4.5 fF at tt) and, at a gmin of 1e-15 S, the junctions' own leakage in each state. Its Verilog model has no logic. The LEF's ANTENNADIFFAREA and ANTENNAGATEAREA are those that Magic writes, 4.0035 and 2.00175 um2.
 
 fo16_schmitt_2 is the receiver: a six-transistor Schmitt trigger and an output inverter, with thresholds at 0.58 and 0.42 of the supply at tt in the spec table of `signoff run signoff/fo16.toml`. It also takes twelve sites, because its two feedback drains are strapped across the cell to the far rail at opposite ends, and the output inverter then needs a diffusion run of its own. Its thresholds are rows of the locked specification, measured by `benches/schmitt.sp` in signoff's spec check at tt and ss. The ff corner has rows of its own, judged by `make corners`. Its datasheet is `doc/datasheets/fo16_schmitt_2.md`, written by `make datasheet` after `make signoff` from both runs' spec tables.
 

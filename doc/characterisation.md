@@ -28,6 +28,8 @@ The units and thresholds are those of the kit's hd library, and ngspice runs as 
 | leakage | DC operating point of each input state at gmin 1e-15, the supply times the current that returns through the sources at 0 V; `cell_leakage_power` is their mean |
 | ngspice start-up | the kit's start-up file (`libs.tech/ngspice/spinit`), written as `.spiceinit` beside every deck: `set ngbehavior=hsa` and `set ng_nomodcheck` |
 
+Without the hsa mode the kit's models give other currents, most at ff in fo16_schmitt_2's small devices. The deck of `tests/test_corners.py` gives its rising delay at ff, 0.01 ns and 341 fF as 1037.5 ps with the start-up file and 1090.9 ps without it.
+
 Energy is counted where it is drawn, from VPWR, because VGND at 0 V delivers none. A rising output takes its load's charge from VPWR, so the load's CV2 comes off the rising edge and the falling edge keeps only the cell's own energy. The input's charge is not internal energy, but the part of it that returns through VPWR (through the p devices' gate overlap, or the 2 fF of the inverting test case below) is drawn while the input falls and given back while it rises. It shows on each edge with opposite signs and cancels over a cycle.
 
 This is also how signoff's arcs check counts, as far as its decks and report show: each input edge is a transient of its own, the currents of VPWR, VPB, VGND and VNB are written out (`build/signoff/fo16/models/CELL/CORNER/arcs*.sp`), and the report gives what "the supplies give beyond leakage and the load's CV2". It compares only the sum of rise_power and fall_power, so the split per edge is held by our own tests below. The kit's hd tables split the energy in yet another way (their fall_power goes negative at heavy loads), so fo16 and hd are compared by the sum.
@@ -84,8 +86,6 @@ The leakage of both methods settles to the same operating point, so the second m
 ## Failures
 
 A run that can't give a figure stops the whole characterisation, and no Liberty file is left behind, old or new. This covers a missing or garbled extracted netlist, a netlist whose ports differ from the schematic's, a kit with no readable start-up file, a run whose log does not show the hs compatibility mode, an ngspice error, a measurement that does not trigger, an output that does not settle or sits at the wrong level, and a load search that ends away from 1.5 ns.
-
-Without the hsa mode the kit's models give other currents, most at ff in fo16_schmitt_2's small devices. The deck of `tests/test_corners.py` gives its rising delay at ff, 0.01 ns and 341 fF as 1037.5 ps with the start-up file and 1090.9 ps without it.
 
 ## Tests
 
